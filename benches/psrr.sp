@@ -1,0 +1,26 @@
+PATRO supply rejection at 100 kHz, 10 mA
+.include $ROOT/spice/patro_core.spice
+.include $ROOT/spice/patro.spice
+
+Vsup sup 0 dc {vdd} ac 1
+Rsup sup vin 1
+Vlo vdd_lo 0 {vdd_lo}
+Vref ref 0 0.6
+Rref ref vref 5k
+Ven enp 0 {vdd_lo}
+Ren enp en 1k
+
+Bload vout 0 I = 10m*tanh(max(v(vout), 0)/0.1)
+XCL vout 0 cap_cmim w=365e-6 l=365e-6 m=1
+
+X1 vin 0 vout vref en vdd_lo pgood patro
+
+.control
+op
+let vout_op = v(vout)
+echo "operating point: vout $&vout_op V"
+ac dec 20 1k 10meg
+let rejection = -db(v(vout)/v(sup))
+meas ac psrr_db find rejection at=100k
+.endc
+.end
