@@ -10,8 +10,8 @@ cell = Cell("patro_ea",
 
 # tail: fixed part plus load sense
 cell.pmos("MT", "tail", "pbias", "vin", "vin", 0.8, 8, note="0.5 uA fixed, keeps gm1 low at 0.1 mA")
-cell.rppd("RS", "vin", "ms", 1, 36, note="10 kOhm, the sense grows slower than the load above 1 mA")
-cell.pmos("MS", "sd", "vg", "ms", "vin", 6.9, 0.5, note="sense, 1/50 of the pass device, 12 uA at 1 mA, 60 uA at 10 mA")
+cell.rppd("RS", "vin", "ms", 1, 47, note="13 kOhm, the sense grows slower than the load above 1 mA")
+cell.pmos("MS", "sd", "vg", "ms", "vin", 6.9, 0.5, note="sense, 1/50 of the pass device")
 cell.pmos("MSE", "tail", "enb_hv", "sd", "vin", 4, 0.5, note="cuts the sense loop in power-down")
 
 # input pair, inn = fb on the diode side
@@ -30,13 +30,13 @@ cell.nmos("MON", "vg", "x", "vss", "vss", 5, 0.6, note="x5 pull-down, several 10
 # same branch on the vref side, into the pull-up, so the tail moves both halves alike
 cell.pmos("M2R", "xu", "inp", "tail", "tail", 4.8, 2, note="1/5 copy of M2")
 cell.pmos("M2RB", "xu", "ramp", "tail", "tail", 4.8, 2, note="soft-start copy of M2R, as M2B is of M2")
-cell.nmos("MXU", "xu", "xu", "su", "vss", 1, 0.6)
+cell.nmos("MXU", "xu", "xu", "su", "vss", 1, 0.6, note="same as MXD")
 cell.nmos("MRU", "su", "vbr", "vss", "vss", 1.5, 2, note="same as MR")
 cell.nmos("MUN", "pu", "xu", "vss", "vss", 5, 0.6, note="same device as MON, so up and down replicas cancel")
 
 # triode-edge bias that follows the tail
 cell.pmos("MBP", "vbr", "pbias", "vin", "vin", 0.4, 8, note="0.25 uA, half the fixed tail")
-cell.rppd("RBS", "vin", "mbs", 1, 72, note="20 kOhm, half the sense device")
+cell.rppd("RBS", "vin", "mbs", 1, 94, note="26 kOhm, half the sense device")
 cell.pmos("MBS", "vbr", "vg", "mbs", "vin", 3.45, 0.5, note="half the sense device")
 cell.nmos("MB", "vbr", "vbr", "vss", "vss", 5, 2, note="MR at 1.5/5 of this at the same VGS")
 
@@ -45,7 +45,7 @@ cell.nmos("M5", "pu", "v1", "vss", "vss", 16, 6, note="balances MQ, V1 near 1 V 
 
 # fixed pull-down that sets M5's share
 cell.pmos("MQP", "qn", "pbias", "vin", "vin", 16, 4, ng=2, note="20 uA")
-cell.nmos("MQN", "qn", "qn", "vss", "vss", 8, 2)
+cell.nmos("MQN", "qn", "qn", "vss", "vss", 8, 2, note="diode for MQ, 1:1")
 cell.nmos("MQ", "vg", "qn", "vss", "vss", 8, 2, note="20 uA, does not follow the load")
 cell.pmos("M6", "pu", "pu", "vin", "vin", 16, 1, note="150 uA at 10 mA with pu above 1.2 V")
 cell.pmos("M7", "vg", "pu", "vin", "vin", 16, 1, note="1:1")
@@ -56,25 +56,25 @@ cell.nmos("MSW", "n1", "rdy", "v1", "vss", 1, 0.6, note="series switch, a few kO
 # V1 hold: follower to M5's 2.5 uA point until rdy
 cell.pmos("MHS", "hs", "rdy", "vin", "vin", 2, 0.5, note="hold branch off after rdy")
 cell.pmos("MHP", "hg", "pbias", "hs", "vin", 2, 4, note="one pbias unit, 2.5 uA")
-cell.nmos("MFD", "hg", "hg", "hn", "vss", 4, 0.6)
+cell.nmos("MFD", "hg", "hg", "hn", "vss", 4, 0.6, note="same as MF, cancels its VGS")
 cell.nmos("MHN", "hn", "hn", "vss", "vss", 2, 6, note="M5/8 at 2.5 uA, M5's 20 uA point")
 cell.nmos("MF", "vin", "hg", "hf", "vss", 4, 0.6, note="sources 50 uA into V1 and Cm when low")
 cell.nmos("MHN2", "hf", "hn", "vss", "vss", 2, 6, note="2.5 uA sink, so MF sits at MFD's VGS")
-cell.nmos("MHG", "v1", "rdyb", "hf", "vss", 2, 0.6)
-cell.pmos("MIP", "rdyb", "rdy", "vin", "vin", 1, 0.5)
-cell.nmos("MIN", "rdyb", "rdy", "vss", "vss", 0.5, 0.6)
+cell.nmos("MHG", "v1", "rdyb", "hf", "vss", 2, 0.6, note="switch, passes 50 uA with little drop")
+cell.pmos("MIP", "rdyb", "rdy", "vin", "vin", 1, 0.5, note="inverter for two switch gates")
+cell.nmos("MIN", "rdyb", "rdy", "vss", "vss", 0.5, 0.6, note="minimum hv length")
 
 # soft-start ramp, 1.25 V/us from rdy
 cell.pmos("MRP", "ramp", "pbias", "vin", "vin", 0.8, 4, note="1 uA")
 cell.cmim("CR", "ramp", "vss", 23, 23, note="0.8 pF, still rising when the pass first carries the load")
 cell.nmos("MRN", "ramp", "rdyb", "inn", "vss", 1, 0.6, note="ramp starts from fb, so the pair starts near balance")
 
-# start-up kick: pulls vg down while the pass carries under about 50 uA
+# start-up kick: pulls vg down while the pass carries under about 20 uA
 cell.pmos("MKP", "kick", "pbias", "vin", "vin", 2, 4, note="2.5 uA, charges MK's gate in 150 ns")
-cell.pmos("MKS", "ks", "vg", "vin", "vin", 1.72, 0.5, note="1/200 of the pass, takes the kick over at 50 uA")
-cell.nmos("MKN1", "ks", "ks", "vss", "vss", 1, 2)
-cell.nmos("MKN2", "kick", "ks", "vss", "vss", 10, 2, note="x10, takes the 2.5 uA at 50 uA of pass current")
-cell.nmos("MKD", "kick", "kick", "vss", "vss", 3, 0.6)
+cell.pmos("MKS", "ks", "vg", "vin", "vin", 1.72, 0.5, note="1/200 of the pass")
+cell.nmos("MKN1", "ks", "ks", "vss", "vss", 1, 2, note="diode for MKN2, L 2 to match it")
+cell.nmos("MKN2", "kick", "ks", "vss", "vss", 25, 2, note="x25, kick off above 20 uA, well under the 0.1 mA load")
+cell.nmos("MKD", "kick", "kick", "vss", "vss", 3, 0.6, note="diode for MK, 1/80 of it")
 cell.nmos("MK", "vg", "kick", "vss", "vss", 240, 0.6, ng=12, note="x80, about 200 uA into the pass gate")
 
 # pass gate at vin until rdy

@@ -1,0 +1,176 @@
+Design notes
+============
+
+Each entry is a failure met while designing, its cause and the fix. Figures
+are from hand-run ngspice decks of the error amplifier and pass device with a
+stand-in bias (scratch runs, schematic, tt) unless an entry names a
+``signoff sim`` bench.
+
+Error amplifier and loop
+------------------------
+
+Light-load margin of 14.5 degrees at 1.7 MHz
+  The first sizes followed the plan (2 uA fixed tail, 1/400 sense). At
+  0.1 mA the pair runs at 1.1 uA a side in weak inversion, so gm1 was about
+  three times the plan's figure. The crossover also carries the replica
+  feedforward through Cf, roughly beta (gm1/Cm + gmf/Cf) over 2 pi. Fix: the
+  fixed tail went to 0.5 uA and the pair to W/L 12 at 48 um2, so it is weakly
+  inverted at 0.1 mA and strongly at 10 mA.
+
+Regulation lost above 4 mA
+  At 10 mA vout rose to 1.35 V. The pull-up diode M6 was too small, M5 went
+  into triode and V1 climbed into the pair's headroom until M2 left
+  saturation. Fix: M6 and M7 widened to 16 um, M5 sized so that V1 stays
+  near 1 V.
+
+Inner pole pair ringing after M5 was doubled
+  The vg and vout pair has a damping of about
+  Cf sqrt(gmp) / (2 sqrt(gm5 CL (Cgg + Cf))), which fell to about 0.26.
+  Fix: Cf went up, first to 10 pF. It was later brought back to 5 pF for the
+  load step, once gm5 was fixed.
+
+Latched power-down state found by the operating point (R4)
+  With every node started from an operating point, the amplifier sat in
+  power-down with vg at 0.22 V and 2.2 uA in the tail. The loop from vg
+  through the sense device, the tail, the fb-side replica and the pull-down
+  back to vg is regenerative, because the tracking current only reached the
+  pull-down. Fix: a replica on the vref side with its own adaptive load
+  drives the pull-up through a device identical to MON, so a change of tail
+  current moves both halves alike. M5 carries only a fixed share, set by a
+  fixed 10 uA pull-down MQ. A switch on enb_hv cuts the sense current in
+  power-down. A first try with the pull-up replica 2.5 times narrower left
+  V1 near 0 V at 1 mA, because the narrow devices did not scale exactly.
+
+Wake-up: gate did not move after rdy
+  With the sense device off (pass off) the 0.5 uA fixed tail gives almost no
+  pull-down, and the tail node sits near 0.65 V with fb at 0 V, so the
+  adaptive load cannot lift x. Fix: a start-up kick of about 200 uA on vg
+  that flows while a 1/200 sense copy carries under 0.25 uA (pass under about
+  50 uA). Its 2.5 uA bias was needed to charge the kick device's 0.66 pF gate
+  in time. MHV was widened to hold vg near vin against the kick before rdy.
+
+Wake-up: V1 hold too slow (second review, case 2)
+  The hold diode fed 2.5 uA into V1 and Cm, about 0.6 V/us, so V1 was near
+  0.07 V at rdy. Fix: a source follower with a matched 2.5 uA sink sets V1 at
+  M5's operating point and can source about 50 uA. Stage 1 reaches V1 through
+  a switch closed at rdy.
+
+Wake-up overshoot of 13 to 32%
+  Fully steered, the class-AB pull-down drives vout at about I/Cf, far faster
+  than the loop can stop it. Fix: a soft-start ramp (1 uA into 0.8 pF) drives
+  a third input device M2B beside M2, so the pair follows the lower of vref
+  and the ramp. The ramp starts from fb rather than 0 V. A slower ramp was
+  tried and lost time with no gain in overshoot.
+
+Wake-up overshoot of 22% with the real bias (signoff sim wakeup, tt)
+  The real bias raises rdy sooner than the stand-in. The vref-side replica
+  M2R still looked at vref while the main pair followed the ramp, so the
+  pull-up replica was steered off and the sense-fed tail drove only the
+  pull-down. Fix: M2RB, a ramp copy of M2R, as M2B is of M2. After it the
+  overshoot is 0.07% or less.
+
+Slow final approach after wake-up
+  After the ramp the output crept into the 2% band over about 1 us. The
+  replica feedforward, several times gm1 when the adaptive load sits close to
+  its edge, forms a doublet with the V1 integrator. Fix: MR saturates at 1.5
+  times its quiescent current rather than 1.3, and M5 runs at 10 uA.
+
+Adaptive load never saturating in a load step
+  MR's gate bias followed the sense current instantly, so its saturation
+  current rose with the replica current and x rose slowly. Filtering vbr was
+  tried: it saturated both adaptive loads in common mode and made the
+  undershoot worse, so it was removed. A version in which each adaptive
+  node takes the difference of the two replicas was also tried and gave no
+  better undershoot. The best balance found is the 1/50 sense with a
+  10 kOhm source resistor and Cf of 5 pF. The undershoot is still about
+  300 mV at tt against 200 mV (open, see ``signoff/pending``).
+
+Phase margin of 44.3 degrees on ff_hot at 10 mA (signoff run)
+  The 10 mA crossover was 7.4 MHz on ff_hot. A larger Cm fixed the margin
+  but slowed the wake-up on ss_cold to 1.9 to 2.1 us. Fix: the sense
+  device's source resistor went from 10 to 13 kOhm, so the tail grows less
+  at 10 mA. The margin is now 49 degrees and the wake-up 1.7 us on ss_cold.
+  The 10 to 1 mA overshoot rose to 230 mV on ff_hot with it.
+
+Output oscillating at 0.1 mA after a wake-up (variant with Cm of 5 pF, ff_hot)
+  The start-up kick turned off at about 50 uA of pass current, which on
+  ff_hot left only 1.4 times margin below the 0.1 mA load, so a dip of the
+  pass current switched it back on and the output oscillated. The released
+  design did not oscillate, but the margin was too thin. Fix: the kick's sink
+  mirror went from x10 to x25, so the kick is off above about 20 uA.
+
+Light-load ringing (R1, open)
+  The 0.1 to 0.2 mA step rings at about 2.5 MHz with a second-over-first
+  excursion near 0.5. At 0.1 mA the loop gain flattens near -3 dB from 0.5 to
+  1.5 MHz and then loses phase quickly. Above the zero at
+  gm5 gm1 / (2 pi Cm gmf) the gain sits at beta gmf / gm5, and with M5 at a
+  fixed 10 uA the vg and vout pair is damped only about 0.2 at 0.1 mA. Cutting
+  M5 to 2.5 uA damps the ring (ratio 0.20) but pushes the 10 to 1 mA
+  overshoot past 200 mV and the 0.1 mA crossover to 1.2 MHz. The next step is
+  a V1 transconductor whose current follows the load in both halves, with
+  gmf near gm1.
+
+Ringing after the 10 to 1 mA step (open)
+  The plot of the tt load step (sign-off run, schematic) shows the peak of
+  about 1.38 V followed by a dip to 0.87 V about 250 ns after the edge. The
+  pull-up drives vg past its 1 mA value (2.42 V against 2.09 V), the pass
+  device is off for about 130 ns and the 1 mA load pulls the output down at
+  5 V/us. The kick stays off throughout. The overshoot row reads only the
+  peak. The cause is the poorly damped large-signal loop of the entry above,
+  and it is open with it.
+
+Benches and simulation
+----------------------
+
+Output at 1.69 V 36 ns into a wake-up
+  A deck started with ``uic`` had vg at 0 V at t = 0, which turned the pass
+  device on. Fix: wake-up decks start from the power-down operating point.
+
+Operating point failures at -40 C in the accuracy runs
+  18 of 60 mismatch runs at -40 C stopped with 'timestep too small' in the
+  transient's operating point. Fix: 1 TOhm from every node to ground
+  (``rshunt``) in the shared options, which adds 1 pA per volt.
+
+Accuracy low by up to 35 mV at 0.1 mA and -40 C (signoff run)
+  The 0.1 mA reading was taken 3.6 us after enable, before the output had
+  closed its last few mV at light load, so it spread with a sigma of 8 mV.
+  Fix: the accuracy bench holds 0.1 mA for 10 us before reading. The slow
+  light-load approach itself is the doublet of the entry above.
+
+Loop-open sweep showing 28.6 mV of hysteresis (R4)
+  The first operating point of the sweep had left the bias in its
+  zero-current state, and the sweep's first points carried it out. The
+  crossings are now taken after the first quarter of the sweep, which starts
+  with the pass device off. The two directions then agree within 0.0001 mV.
+
+pgood at 0.13 to 0.19 V in the start-up bench
+  vdd_lo stepped from 0 V with every node at 0 V, so pgood followed vdd_lo
+  until the vdd_lo logic had a supply. That is not the review's case, which
+  has vdd_lo present. Fix: the bench brings vdd_lo and en up first and ramps
+  vin from 100 ns.
+
+Stale netlist
+  ``make build`` did not rerun a schematic generator when its Python
+  changed, so a sign-off run used an old amplifier netlist. Fix: a Makefile
+  rule makes each schematic from its generator.
+
+Bias, divider and comparator
+----------------------------
+
+Bias start-up and rdy
+  The latch of the level shifter came up enabled in a fast vin ramp (en_hv
+  at 0.38 of vin). Fix: MOS capacitors tie its nodes so it resolves disabled.
+  rdy could rise during the vin ramp while the bias was still in its
+  zero-current state, where the detector node floats. Fix: a start-up flag
+  keeps rdy low until a copy of the bias current is present.
+
+Comparator output flashing high at wake-up
+  The gain stage's pull-up could win before the first stage conducted.
+  Fix: the pull-up copies a quarter of the reference-side current, and the
+  gain stage's output is held low until rdy.
+
+Divider select inverter
+  The complement of sel is made by an inverter supplied from en_hv, since
+  the divider has no vin port. Made weak (0.5/4 um) after a strong one was
+  seen in runs that stopped with 'timestep too small' as the comparator
+  switched.
