@@ -37,7 +37,7 @@ Latched power-down state found by the operating point (R4)
   pull-down. Fix: a replica on the vref side with its own adaptive load
   drives the pull-up through a device identical to MON, so a change of tail
   current moves both halves alike. M5 carries only a fixed share, set by a
-  fixed 10 uA pull-down MQ. A switch on enb_hv cuts the sense current in
+  fixed pull-down MQ (20 uA in the released sizes). A switch on enb_hv cuts the sense current in
   power-down. A first try with the pull-up replica 2.5 times narrower left
   V1 near 0 V at 1 mA, because the narrow devices did not scale exactly.
 
@@ -73,7 +73,8 @@ Slow final approach after wake-up
   After the ramp the output crept into the 2% band over about 1 us. The
   replica feedforward, several times gm1 when the adaptive load sits close to
   its edge, forms a doublet with the V1 integrator. Fix: MR saturates at 1.5
-  times its quiescent current rather than 1.3, and M5 runs at 10 uA.
+  times its quiescent current rather than 1.3, and M5 and MQ run at 20 uA
+  (20.7 uA measured at 0.1 mA, tt).
 
 Adaptive load never saturating in a load step
   MR's gate bias followed the sense current instantly, so its saturation
@@ -104,7 +105,8 @@ Light-load ringing (R1, open)
   excursion near 0.5. At 0.1 mA the loop gain flattens near -3 dB from 0.5 to
   1.5 MHz and then loses phase quickly. Above the zero at
   gm5 gm1 / (2 pi Cm gmf) the gain sits at beta gmf / gm5, and with M5 at a
-  fixed 10 uA the vg and vout pair is damped only about 0.2 at 0.1 mA. Cutting
+  fixed 20 uA the vg and vout pair is damped only about 0.2 at 0.1 mA by the
+  estimate of the entry on inner pole pair ringing. Cutting
   M5 to 2.5 uA damps the ring (ratio 0.20) but pushes the 10 to 1 mA
   overshoot past 200 mV and the 0.1 mA crossover to 1.2 MHz. The next step is
   a V1 transconductor whose current follows the load in both halves, with

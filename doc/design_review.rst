@@ -28,7 +28,7 @@ First review
      - Explicit inner capacitor Cf (5 pF cap_cmim) from vout to vg. The
        margin is read at every unity crossing. Still open: the 0.1 to 0.2 mA
        step rings (second over first excursion 0.54 at tt) because the V1
-       transconductor M5 runs at a fixed 10 uA, which leaves the inner pair
+       transconductor M5 runs at a fixed 20 uA, which leaves the inner pair
        at a damping near 0.2 at light load.
      - ``loopgain`` (``phase_margin``, smallest margin over all crossings,
        gain margin printed); ``loadstep`` light step, row

@@ -47,13 +47,13 @@ cell.nmos("M5", "pu", "v1", "vss", "vss", 16, 6, note="balances MQ, V1 near 1 V 
 cell.pmos("MQP", "qn", "pbias", "vin", "vin", 16, 4, ng=2, note="20 uA")
 cell.nmos("MQN", "qn", "qn", "vss", "vss", 8, 2, note="diode for MQ, 1:1")
 cell.nmos("MQ", "vg", "qn", "vss", "vss", 8, 2, note="20 uA, does not follow the load")
-cell.pmos("M6", "pu", "pu", "vin", "vin", 16, 1, note="150 uA at 10 mA with pu above 1.2 V")
+cell.pmos("M6", "pu", "pu", "vin", "vin", 16, 1, note="wide, keeps pu high enough for M5 and MUN at 10 mA")
 cell.pmos("M7", "vg", "pu", "vin", "vin", 16, 1, note="1:1")
 
 # stage 1 joins V1 at rdy
 cell.nmos("MSW", "n1", "rdy", "v1", "vss", 1, 0.6, note="series switch, a few kOhm against MOhm")
 
-# V1 hold: follower to M5's 2.5 uA point until rdy
+# V1 hold: follower to M5's operating point until rdy
 cell.pmos("MHS", "hs", "rdy", "vin", "vin", 2, 0.5, note="hold branch off after rdy")
 cell.pmos("MHP", "hg", "pbias", "hs", "vin", 2, 4, note="one pbias unit, 2.5 uA")
 cell.nmos("MFD", "hg", "hg", "hn", "vss", 4, 0.6, note="same as MF, cancels its VGS")
