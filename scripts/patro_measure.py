@@ -269,7 +269,12 @@ class LoadStep:
 
 
 def load_step(t, vout, vg, iload, window=100e-9):
-    """Output dip and peak, and gate slew, for a load step up and back down."""
+    """Worst output dip and rise after either edge of a load step up and back down, and gate slew.
+
+    Each excursion is taken against the output settled before the edge that
+    precedes it, so a ring-back below the settled level after the falling edge
+    counts as undershoot and a rebound after the rising edge as overshoot.
+    """
     edges = find_edges(t, iload, "iload")
     rise = next_edge(edges, -math.inf, rising=True)
     if rise is None:
@@ -280,11 +285,14 @@ def load_step(t, vout, vg, iload, window=100e-9):
     again = next_edge(edges, fall.time, rising=True)
     end = again.start if again else float(t[-1])
 
-    # Dip and peak
-    settled_low = window_mean(t, vout, rise.start - window, rise.start)
-    lowest = float(np.min(segment(t, vout, rise.start, fall.start)[1]))
-    settled_high = window_mean(t, vout, fall.start - window, fall.start)
-    highest = float(np.max(segment(t, vout, fall.start, end)[1]))
+    # Dip and rise after each edge
+    dips = []
+    rises = []
+    for start, stop in ((rise.start, fall.start), (fall.start, end)):
+        settled = window_mean(t, vout, start - window, start)
+        values = segment(t, vout, start, stop)[1]
+        dips.append(settled - float(np.min(values)))
+        rises.append(float(np.max(values)) - settled)
 
     # Gate slew each way
     gate_fall = edge_slew(t, vg, rise.start, fall.start, window)
@@ -296,8 +304,8 @@ def load_step(t, vout, vg, iload, window=100e-9):
     rates = sorted((gate_fall.rate, gate_rise.rate))
 
     return LoadStep(
-        undershoot_mv=max(0.0, settled_low - lowest) * 1e3,
-        overshoot_mv=max(0.0, highest - settled_high) * 1e3,
+        undershoot_mv=max(0.0, *dips) * 1e3,
+        overshoot_mv=max(0.0, *rises) * 1e3,
         gate_fall=gate_fall,
         gate_rise=gate_rise,
         slew_ratio=rates[1] / rates[0],

@@ -250,11 +250,50 @@ def test_highest_peak_in_either_order(peaks):
     assert step.overshoot_mv == pytest.approx(95.0, abs=0.01)
 
 
-def test_no_dip_reads_zero_not_negative():
-    # The output rises with load here, so neither edge leaves a dip or a peak.
-    step = measure.load_step(*load_step_waves(dips=(), peaks=(), regulation=-5e-3))
+def test_flat_output_reads_zero_not_negative():
+    step = measure.load_step(*load_step_waves(dips=(), peaks=(), regulation=0.0))
     assert step.undershoot_mv == 0
     assert step.overshoot_mv == 0
+
+
+def test_each_edge_against_its_own_settled_level():
+    # The output rises 5 mV with load, so the step up reads as a rise and the
+    # step down as a dip, each of 5 mV.
+    step = measure.load_step(*load_step_waves(dips=(), peaks=(), regulation=-5e-3))
+    assert step.undershoot_mv == pytest.approx(5.0, abs=0.01)
+    assert step.overshoot_mv == pytest.approx(5.0, abs=0.01)
+
+
+def test_ring_back_after_falling_edge_is_undershoot():
+    # 60 mV peak after the step down, then a ring-back 150 mV under 1.2 V,
+    # 145 mV under the 1.195 V settled before that edge.
+    step = measure.load_step(*load_step_waves(peaks=((5.1e-6, 60e-3), (5.4e-6, -150e-3))))
+    assert step.undershoot_mv == pytest.approx(145.0, abs=0.01)
+    assert step.overshoot_mv == pytest.approx(65.0, abs=0.01)
+
+
+def test_rebound_after_rising_edge_is_overshoot():
+    step = measure.load_step(*load_step_waves(dips=((2.1e-6, 80e-3), (2.4e-6, -100e-3))))
+    assert step.undershoot_mv == pytest.approx(85.0, abs=0.01)
+    assert step.overshoot_mv == pytest.approx(95.0, abs=0.01)
+
+
+@pytest.mark.parametrize("dip, ring_back, worst", [
+    (120e-3, 100e-3, 125.0),
+    (100e-3, 160e-3, 155.0),
+])
+def test_worst_dip_over_both_edges_in_either_order(dip, ring_back, worst):
+    step = measure.load_step(*load_step_waves(dips=((2.1e-6, dip),), peaks=((5.3e-6, -ring_back),)))
+    assert step.undershoot_mv == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("peak, rebound, worst", [
+    (90e-3, 40e-3, 95.0),
+    (40e-3, 110e-3, 105.0),
+])
+def test_worst_rise_over_both_edges_in_either_order(peak, rebound, worst):
+    step = measure.load_step(*load_step_waves(peaks=((5.1e-6, peak),), dips=((2.4e-6, -rebound),)))
+    assert step.overshoot_mv == pytest.approx(worst, abs=0.01)
 
 
 @pytest.mark.parametrize("gate_fall, gate_rise", [(40e-9, 100e-9), (100e-9, 40e-9)])
