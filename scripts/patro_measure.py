@@ -404,6 +404,35 @@ def wake_up(t, vout, en, window=200e-9, band=0.02):
     )
 
 
+@dataclass
+class Cycle:
+    before_v: float
+    restart_v: float
+    wake: WakeUp
+
+
+def cycle_wake_up(t, vout, en, window=200e-9, band=0.02):
+    """Wake-up after en rises, falls and rises again, timed from the second rise.
+
+    The data before the middle of the off time is cut away, so wake_up sees
+    only the second rise and the settled output at the end of the run.
+    """
+    t = np.asarray(t, float)
+    vout = np.asarray(vout, float)
+    en = np.asarray(en, float)
+    edges = find_edges(t, en, "en")
+    pattern = [edge.rising for edge in edges]
+    if pattern != [True, False, True]:
+        names = ", ".join("rise" if rising else "fall" for rising in pattern) or "none"
+        raise MeasureError(f"en must rise, fall and rise again, but its edges are: {names}")
+    _, fall, rise = edges
+
+    before = window_mean(t, vout, fall.start - window, fall.start)
+    restart = float(np.interp(rise.time, t, vout))
+    keep = t >= 0.5 * (fall.time + rise.start)
+    return Cycle(before_v=before, restart_v=restart, wake=wake_up(t[keep], vout[keep], en[keep], window, band))
+
+
 def ramp_up(t, vout, window=200e-9):
     """Final value and overshoot of vout over the whole run."""
     final = final_value(t, vout, window)
