@@ -9,9 +9,15 @@ export PDK := ihp-sg13g2
 CELLS := patro_bias patro_ea patro_pass patro_fbdiv patro_pgood
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-SIM := build/signoff/patro.sim
+SIM := build/sim
+JOBS ?= 2
 
-.PHONY: all build schematics check-schematics sim test check clean
+# Crossings of the specification's ranges, run outside CI
+CROSSING_CONFIG := crossings/patro_crossings.toml
+CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_high ff_hot_wcs ss_cold_bcs
+CROSSING_BENCHES := bias wakeup loadstep loopgain pgood
+
+.PHONY: all build schematics check-schematics sim test check crossings wake-mismatch clean
 
 all: build
 
@@ -36,11 +42,15 @@ check-schematics:
 		cmp -s build/regen/$$cell.sch xschem/$$cell.sch && cmp -s build/regen/$$cell.sym xschem/$$cell.sym \
 		|| { echo "xschem/$$cell.sch or .sym differs from what xschem/$$cell.py writes"; exit 1; }; done
 
-# Main job: wake-up and load step at tt, figures printed, plots in build/plots
+# Main job: wake-up and load step at tt, figures printed, plots in build/plots.
+# signoff sim exits 1 for a missed row as for a failed run, so both benches and
+# the plots always run and the status is returned at the end.
 sim: build
-	$(SIGNOFF) sim signoff/patro.toml wakeup --corner tt
-	$(SIGNOFF) sim signoff/patro.toml loadstep --corner tt
-	$(PYTHON) scripts/plot_main.py $(SIM).wakeup/spec/wakeup/tt $(SIM).loadstep/spec/loadstep/tt build/plots
+	status=0; \
+	$(SIGNOFF) sim signoff/patro.toml wakeup --corner tt --out $(SIM)/wakeup || status=1; \
+	$(SIGNOFF) sim signoff/patro.toml loadstep --corner tt --out $(SIM)/loadstep || status=1; \
+	$(PYTHON) scripts/plot_main.py $(SIM)/wakeup/spec/wakeup/tt $(SIM)/loadstep/spec/loadstep/tt build/plots || status=1; \
+	exit $$status
 
 test: build
 	$(PYTHON) -m pytest -q
@@ -55,6 +65,27 @@ check: check-schematics build test
 		[ $$code -eq 0 ] || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# Each block's shortest bench once at each crossing. A missed row is listed in the
+# table; a failed run or a crossing with no row fails the target.
+crossings: build
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+		cat build/crossings/$$corner.log; \
+	done
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS:%=build/crossings/%.log) > build/crossings/table.rst; \
+	status=$$?; cat build/crossings/table.rst; exit $$status
+
+# Wake-up with 30 mismatch samples on ss_cold, from the mismatch rows of the crossings configuration
+wake-mismatch: build
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim $(CROSSING_CONFIG) wakeup --corner ss_cold -j $(JOBS) \
+		--out build/crossings/wake_mismatch > build/crossings/wake_mismatch.log 2>&1; \
+	cat build/crossings/wake_mismatch.log
+	$(PYTHON) scripts/crossings_table.py build/crossings/wake_mismatch.log > build/crossings/wake_mismatch.rst; \
+	status=$$?; cat build/crossings/wake_mismatch.rst; exit $$status
 
 clean:
 	rm -rf build
