@@ -13,7 +13,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROW = re.compile(r"^row (?P<name>\w+), (?P<status>met|missed|measured|not measured)(?: on the \w+)?: (?P<rest>.*)$")
+ROW = re.compile(r"^row (?P<name>\w+), (?P<status>not measured|met|missed|measured)(?P<note>[^:]*): (?P<rest>.*)$")
 MEASURED = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^(\s]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;,]+)")
 RUN = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)$")
 FIGURE = re.compile(r"^\w+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?$")
@@ -61,7 +61,8 @@ def read_log(path):
             raise TableError(f"{path}: row line not understood: {line}")
         run = RUN.match(line)
         if run and not line.startswith(("Not a sign-off", "row ")):
-            if not all(FIGURE.match(item) for item in run["figures"].split(", ")):
+            shown = re.sub(r" and \d+ more$", "", run["figures"])
+            if not all(FIGURE.match(item) for item in shown.split(", ")):
                 failures.append(line)
     if not rows:
         failures.append(f"{path}: no row was printed")

@@ -6,6 +6,7 @@ import pytest
 from conftest import ROOT
 
 HOT = """\
+bias ss_hot vdd=2.7: ib_s=2.325e-06, t_start=1.0181e-06, rdy_ns=310.48, shift_on_ns=3.305 and 9 more
 wakeup ss_hot: vout_v=1.1990, wake_us=1.9612..1.9803, overshoot_pct=0.0100..0.2000
 loopgain ss_hot iload=0.0001: pm_deg=104.2, ugf_mhz=0.33, crossings=1, gm_db=11.2
 loopgain ss_hot iload=0.01: pm_deg=47.5, ugf_mhz=5.1, crossings=1, gm_db=9.9
@@ -102,3 +103,10 @@ def test_missing_log_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert "file not found" in result.stderr
+
+
+def test_failed_run_among_many_figures_fails(tmp_path):
+    broken = HOT.replace("rdy_ns=310.48", "rdy_ns=timestep too small")
+    result = collect(tmp_path, {"ss_hot": broken})
+    assert result.returncode == 1
+    assert "timestep too small" in result.stderr
