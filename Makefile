@@ -85,7 +85,9 @@ wake-mismatch: build
 		--out build/crossings/wake_mismatch > build/crossings/wake_mismatch.log 2>&1; \
 	cat build/crossings/wake_mismatch.log
 	$(PYTHON) scripts/crossings_table.py build/crossings/wake_mismatch.log > build/crossings/wake_mismatch.rst; \
-	status=$$?; cat build/crossings/wake_mismatch.rst; exit $$status
+	status=$$?; cat build/crossings/wake_mismatch.rst; \
+	$(PYTHON) scripts/sample_summary.py build/crossings/wake_mismatch/spec/wakeup 30 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ from pathlib import Path
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>not measured|met|missed|measured)(?P<note>[^:]*): (?P<rest>.*)$")
 MEASURED = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: (?P<unit>[^(\s]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;,]+)")
 RUN = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)$")
-FIGURE = re.compile(r"^\w+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?$")
+FIGURE = re.compile(r"^\w+=[-+0-9.eE]+(\.\.[-+0-9.eE]+)?(\(sigma [-+0-9.eE]+\))?$")
 
 
 class TableError(Exception):

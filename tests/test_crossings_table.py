@@ -110,3 +110,11 @@ def test_failed_run_among_many_figures_fails(tmp_path):
     result = collect(tmp_path, {"ss_hot": broken})
     assert result.returncode == 1
     assert "timestep too small" in result.stderr
+
+
+def test_mismatch_summary_line_is_a_finished_run(tmp_path):
+    text = ("wakeup ss_cold mismatch: vout_v=1.1919..1.2061(sigma 0.00294), wake_us=1.5369..1.843(sigma 0.086)\n"
+            "row wakeup_time_mismatch, met on the schematic: 1.843 us (at most 2) at ss_cold sample 29; 60 values\n")
+    result = collect(tmp_path, {"wake_mismatch": text})
+    assert result.returncode == 0, result.stderr
+    assert cells(result.stdout)["wakeup_time_mismatch"][-2:] == ["1.843", "met"]
