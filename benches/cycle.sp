@@ -26,6 +26,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vout en
+
+* The step is capped at 2 ns, not the wakeup bench's 1 ns, because the 20 us
+* off time costs more than the rest of the run at 1 ns. At tt the wake-up time
+* moves by under 2 ns and the overshoot after 0.2 us off by 0.03 points.
 tran 1n $&tstop 0 2n
 wrdata cycle.dat vout en
 .endc

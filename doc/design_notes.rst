@@ -176,3 +176,43 @@ Divider select inverter
   the divider has no vin port. Made weak (0.5/4 um) after a strong one was
   seen in runs that stopped with 'timestep too small' as the comparator
   switched.
+
+Cycle and crossings
+-------------------
+
+Load step at every crossing (open)
+  ``make crossings`` (schematic) gave dips of 246 to 642 mV and rises of up to
+  278 mV against 200 mV, worst at ss with 2.7 V and 105 C. The dip is the
+  ring-back after the 10 to 1 mA edge. At that crossing the pull-up carries vg
+  to 2.55 V, the pass device turns off and vout falls to 0.65 V about 250 ns
+  after the edge. It is the large-signal ringing of the entries above, and is
+  open with them.
+
+rdy 310 ns after en at ss, 2.7 V and 105 C (open)
+  The bias row on rdy holds 300 ns at ss_cold only, but rdy is slowest hot and
+  at a low input (273 ns at ff, 2.7 V, 105 C). The crossings run is the only
+  one that sees it. Fix: still to be made in the bias, and the row should
+  also hold at 105 C and 2.7 V.
+
+Wake-up of 1.96 us at ss, 2.7 V and 105 C (second review, case 4, open)
+  Met, but with 2% of margin against a budget of 1.6 us. The slower rdy is
+  probably most of the 0.24 us lost against ss_cold. With 30 mismatch samples
+  at ss_cold (``make wake-mismatch``) the wake-up from 0 V has a mean of
+  1.717 us and a sigma of 0.083 us, so mismatch is a second threat to the
+  same margin.
+
+Adaptive-load node kept through a short off time
+  After 0.2 us off (cycle bench, tt) the output first rises to 1.216 V, 1.37%
+  above its final value, against 1.05 V after 20 us off. In power-down the
+  replica's adaptive-load node x loses its charge only through leakage. It is
+  still at 0.44 V 0.2 us after en falls (0.14 V after 20 us), so the class-AB
+  pull-down starts stronger at rdy. The row is met at every corner. A reset of
+  x and xu in power-down, like the one on vcm, would make the wake-up
+  independent of the off time.
+
+Mismatch statistics on the wakeup bench not measured
+  Rows asking signoff for the mean, sigma and mean plus three sigma of the
+  wake-up time gave no value, because the bench prints each figure once for
+  each of its cases and a statistic needs one value a sample. Fix: the
+  mismatch rows hold every sample, and ``scripts/sample_summary.py`` gives the
+  mean and sigma of each case.
