@@ -38,10 +38,11 @@ cell.nmos("MT43", node(RISE_TAP), "selb", "pg", "vss", 1, 0.6,
 cell.nmos("MT44", node(FALL_TAP), "sel", "pg", "vss", 1, 0.6,
           note="same as MT43")
 
-# The inverter runs from en_hv, so selb collapses in power-down and both taps open. It is
-# long and narrow so that its switching current barely disturbs en_hv, which every block shares.
-cell.pmos("MPSEL", "selb", "sel", "en_hv", "en_hv", 0.5, 4, note="weak, limits switching current from en_hv")
-cell.nmos("MNSEL", "selb", "sel", "vss", "vss", 0.5, 4, note="weak, drives one gate")
+# The inverter runs from en_hv, so selb collapses in power-down and both taps open. It has
+# short gates because a long weak pair let the sel edge couple selb 0.2 V past en_hv and
+# 0.1 V below vss. It only charges one switch gate, so en_hv sees a few fC.
+cell.pmos("MPSEL", "selb", "sel", "en_hv", "en_hv", 0.5, 0.5, note="minimum logic")
+cell.nmos("MNSEL", "selb", "sel", "vss", "vss", 0.5, 0.6, note="minimum logic")
 
 # wire loads
 cell.wire_load("CWFB", "fb", 5, note="fb route to the error amplifier")

@@ -14,6 +14,10 @@ cell.pmos("MPOFF", "icmp", "en_hv", "vin", "vin", 0.5, 0.5,
           note="ties the mirror gate to vin in power-down")
 cell.pmos("MPTAIL", "tail", "icmp", "vin", "vin", 2, 4, note="1:1, 2 uA tail")
 
+# The tap switches move about 10 fC of gate charge onto pg when sel and selb swing. Without
+# CPG this pulled pg 15 mV under vref while the comparator was still deciding.
+cell.cmim("CPG", "pg", "vss", 26, 26, note="1 pF, keeps the kick near 2 mV")
+
 # input pair and mirror load, pg on the output side
 cell.pmos("MPIN", "out1", "pg", "tail", "tail", 20, 5,
           note="100 um2 for offset, moderate inversion at 1 uA")
