@@ -10,7 +10,7 @@ Ven en_source 0 PULSE(0 {vdd_lo} 2u 5n 5n 1 2)
 Ren en_source en 1k
 
 * vout held at 1.0 V through enable, then 0.1 mV/us up to 1.2 V and back. Halving this rate
-* moves either threshold by less than 0.001% at tt, so the comparator's delay is negligible here.
+* moves either threshold by about 0.01% at tt, so the comparator's delay is negligible here.
 Vout vout_source 0 PWL(0 1.0 10u 1.0 2010u 1.2 2030u 1.2 4030u 1.0 4040u 1.0)
 Rout vout_source vout 10
 
