@@ -184,35 +184,35 @@ The comparator is judged by the pgood bench, which ramps vout at 0.1 mV/us
 from 1.0 to 1.2 V and back. Figures here are schematic, tt, from that deck run
 by hand with the sign-off seeds, unless an entry names a ``signoff sim`` run.
 
-Mismatch samples stopping at the rising threshold (D5)
+Mismatch samples stopping at the rising threshold (D5, open)
   Samples 10 and 30 of ``signoff sim signoff/patro.toml pgood --corner tt
   --samples 30`` stopped with 'timestep too small' at 1186.4 and 1167.5 us.
-  In both, and in every later stop, the last accepted point has goodb just
-  leaving vin (2.7 V) with sel still at 0 V. The next step of 70 ns to 1 us
-  spans the whole decision (goodb, sel, tap switch, pg), it is rejected, and
-  after that every node is NaN, so each shorter step fails too. The PSP model
-  has no limiting, so we think a Newton iterate that throws a weakly held
-  node far past the rails returns NaN. Fix: the two faults found at the
-  switch-over were removed (the entries on pg and selb below). The 30
-  sign-off samples now all finish. The stop itself is rare and moves with
-  any change to the circuit or the step, so it was counted on many seeds,
-  and it is not gone. On a deck that ends after the rising threshold, seeds
-  1 to 180 stopped twice before the fix and once after it (seed 41). A
-  residual rate near 0.5% per run remains, open.
-
-Sample 52 never asserting pgood
-  In seed 52 at tt the comparator output flips at 93%, but rdy stays low for
-  the whole run, so MNHOLD keeps n2 at 0 V and the deck prints no
-  thresholds. It does the same before the changes above. The cause lies in
-  the bias block's rdy detector and is open there.
+  In every stop seen since, the last accepted point has goodb just leaving
+  its rail with sel not yet moving. The next step spans the decision, it is
+  rejected, and after that every node is NaN (``show all``), so each shorter
+  step fails too. The PSP model has no limiting, so we think a Newton
+  iterate that throws a node far past the rails returns NaN there. The two
+  faults found at the switch-over were fixed (entries below), but the stop
+  stayed. It is rare and moves with any change to the circuit or the step.
+  On a deck that ends after the rising threshold, seeds 1 to 180 stopped
+  twice before and once after each of several fixes, and on a 400 us ramp
+  through it seeds 1 to 200 stopped once before and once after. With the
+  final circuit, sample 27 of the sign-off set stops at 1178.4 us. Holding
+  the step to 0.1 us did not cure it either (sample 4 stopped), so the
+  bench keeps its 1 us step.
 
 pg pushed below vref at the tap switch-over
   With a 5 ns time step, sel and selb moved about 10 fC of gate charge
   through the tap switches onto pg. For about 10 ns pg fell to 15 mV under
   vref, 30 mV below the new tap, while the comparator was still deciding, so
-  the tap loop briefly worked against the decision. pg had only the gate of
-  the input device, which the tail bootstraps. Fix: a 1 pF cap_cmim (CPG) on
-  pg. The dip is now about 2 mV, well inside the 15 mV tap step.
+  the tap loop briefly worked against the decision. A 1 pF cap_cmim on pg
+  cut the dip to 2 mV but loaded the divider three units above fb and cost
+  6 deg of phase margin at 10 mA on tt. Fix: 310 kOhm of rppd between pg and
+  the input gate (pgf), which filters the spike and leaves pgf flat. It also
+  takes the comparator's input capacitance off the divider, so the 10 mA
+  phase margin rose from 52.7 to 62.3 deg on tt, 49.2 to 59.7 deg on ff_hot
+  and 58.8 to 67.1 deg on ss_cold (``signoff sim ... loopgain --samples
+  0``). The rising threshold moved up by 0.017%.
 
 selb driven past its rails
   The 0.5/4 um select inverter could not hold selb against the sel edge
@@ -221,12 +221,16 @@ selb driven past its rails
   devices (0.5/0.5 and 0.5/0.6 um), after which selb stays within 3 mV of
   its rails. They charge one switch gate, so en_hv sees a few fC.
 
-Slew-limited select (tried and removed)
-  A current-starved sel driver (0.5 uA into 0.18 pF, about 1 us edges) was
-  tried so that the tap would move only after the comparator had decided.
-  It stopped far more often, now at the falling threshold (7 of 93 runs, nominal
-  and 30 samples at each of the three corners), as goodb left 0 V after 1 us
-  steps. Two earlier tries, a latched n2 stage and minimum-length NAND
-  inputs on n2, made no measurable difference to the stops and were also
-  removed.
+Sample 52 never asserting pgood
+  In seed 52 at tt the comparator output flips at 93%, but rdy stays low for
+  the whole run, so MNHOLD keeps n2 at 0 V and the deck prints no
+  thresholds. It does the same before the changes above. The cause lies in
+  the bias block's rdy detector and is open there.
 
+Tried and removed
+  A current-starved sel driver (0.5 uA into 0.18 pF, about 1 us edges) was
+  meant to move the tap only after the comparator had decided. It stopped
+  far more often, at the falling threshold (7 of 93 runs, nominal and 30
+  samples at each corner), as goodb left 0 V after 1 us steps. A latched n2
+  stage and minimum-length NAND inputs on n2 made no measurable difference
+  to the stops.

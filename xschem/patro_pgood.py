@@ -14,12 +14,18 @@ cell.pmos("MPOFF", "icmp", "en_hv", "vin", "vin", 0.5, 0.5,
           note="ties the mirror gate to vin in power-down")
 cell.pmos("MPTAIL", "tail", "icmp", "vin", "vin", 2, 4, note="1:1, 2 uA tail")
 
-# The tap switches move about 10 fC of gate charge onto pg when sel and selb swing. Without
-# CPG this pulled pg 15 mV under vref while the comparator was still deciding.
-cell.cmim("CPG", "pg", "vss", 26, 26, note="1 pF, keeps the kick near 2 mV")
+# The tap switches move about 10 fC of gate charge onto pg when sel and selb swing, which
+# pulled pg 15 to 35 mV under vref for a few ns while the comparator was still deciding.
+# About 310 kOhm in front of the input gate filters that spike. A capacitor on pg would do
+# the same but loads the divider near fb and cost 6 deg of loop phase margin. The resistor
+# also keeps the input pair's capacitance off the divider.
+for index in range(6):
+    cell.rppd(f"RPG{index + 1}", "pg" if index == 0 else f"pgr{index}",
+              "pgf" if index == 5 else f"pgr{index + 1}", 0.5, 100,
+              note="52 kOhm, carries no DC current")
 
 # input pair and mirror load, pg on the output side
-cell.pmos("MPIN", "out1", "pg", "tail", "tail", 20, 5,
+cell.pmos("MPIN", "out1", "pgf", "tail", "tail", 20, 5,
           note="100 um2 for offset, moderate inversion at 1 uA")
 cell.pmos("MPREF", "mirror", "vref", "tail", "tail", 20, 5, note="matches MPIN")
 cell.nmos("MNDIODE", "mirror", "mirror", "vss", "vss", 3, 20,
