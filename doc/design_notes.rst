@@ -121,6 +121,67 @@ Ringing after the 10 to 1 mA step (open)
   peak. The cause is the poorly damped large-signal loop of the entry above,
   and it is open with it.
 
+Loop redesign
+-------------
+
+The second cut widens the pass device to 1380 um (sense and kick copies scaled
+with it), sets the replica gain so that gmf is close to gm1, and replaces the
+fixed M5 and MQ by a pair on a tail that follows the load. Figures are from
+``signoff sim`` runs (schematic) unless an entry says scratch deck.
+
+gmf several times gm1
+  The gmf bench read 1.85, 2.21 and 2.24 at 0.1, 1 and 10 mA (tt) with MON
+  at 0.56 of MXD, about twice the weak-inversion estimate. With MR saturating
+  at 1.5 times the replica current the ratio also rose with load, because MR
+  and MB leave weak inversion. Fix: MR and MRU at 2/2 um (saturation near
+  twice the replica current) and MON at half of MXD (3.6 against 7.2 um). The
+  ratio is now 0.98 to 1.17 over the three loads and corners.
+
+M5's current could not simply follow the load
+  A pull-down MQ fed from a sense copy of the pass device makes vg
+  regenerative with the loop open, as in R4, since vg low then means more
+  pull-down. Fix: M5 and MQ form an NMOS pair whose tail (1 uA plus a 1/200
+  sense copy) enters the pull-up and the pull-down alike. M5 and MQ balance
+  when V1 equals vr, a diode at the V1 hold's own level, so the hold targets
+  the balance point at every load. The pair also caps the pull-up that V1 can
+  command at the tail current, which removes the 0.33 V gate overrun of the
+  first cut at tt.
+
+Light-load ring after the new pair
+  With 3 uA of fixed tail the 0.1 to 0.2 mA ring ratio was 0.41 (tt). A
+  scratch scan from the operating point gave 0.42 as built, 0.34 with 1 uA
+  and 3 pF more Cf, 0.34 with 2 pF more Cm, and 0.24 with all three. A
+  smaller Cm (2 pF) made it worse (0.62), because the outer crossover moves
+  towards the vg and vout pair. Fix: 1 uA fixed tail (MQP), Cm 4 pF, Cf 5 pF
+  and the divider capacitor, 0.29 at tt and 0.20 on ss_cold.
+
+Cm of 6 pF slowed the light-load wake-up
+  With Cm at 6 pF and Cf at 8 pF the output after the 0.1 mA wake-up was
+  still 45 mV high 5 us after enable, so the light step started from an
+  unsettled level and its ring ratio read 0.0008. Fix: Cm back to 4 pF.
+
+Oscillation with less tail degeneration
+  The source resistor of the tail's sense device at 9 or 6.5 kOhm (against
+  13 kOhm) gave a large-signal oscillation at 1 and 10 mA (tt), about 0.8 V
+  peak to peak. The sense loop through the tail then has too much gain.
+  Kept at 13 kOhm.
+
+Load-step undershoot stays near 210 mV (open)
+  Every variant tried at tt (Cm 2 to 6 pF, Cf 5 to 8 pF, divider capacitor 0
+  to 6 pF, MON 3.6 or 5 um, MR saturating at 1.5 to 2 times) gave 206 to 236
+  mV. Internal nodes of a scratch step at 1 mA show why: fb falls 186 mV in
+  50 ns, which steers the pair fully, but the replica surplus beyond MR's
+  saturation is about a twentieth of a tail of under 10 uA, so x rises only
+  0.2 V and MON arrives too late. More tail at 1 mA is the plain cure, and
+  it oscillated (entry above).
+
+Gate overrun after the 10 to 1 mA edge on ff_hot (open)
+  On ff_hot vg rises 0.45 V past its 1 mA value (3.16 V against 2.70 V),
+  the pass device turns off, its sense copies stop and the tail collapses
+  to its fixed part, so the amplifier cannot pull vg back until the kick
+  fires. The output falls to 0.5 to 0.75 V. The divider capacitor makes the
+  pull-up stronger. This is the next thing to fix.
+
 Benches and simulation
 ----------------------
 

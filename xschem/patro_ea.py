@@ -11,8 +11,8 @@ cell = Cell("patro_ea",
 # tail: fixed part plus load sense
 cell.pmos("MT", "tail", "pbias", "vin", "vin", 0.8, 8, note="0.5 uA fixed, keeps gm1 low at 0.1 mA")
 cell.rppd("RS", "vin", "ms", 1, 47, note="13 kOhm, the sense grows slower than the load above 1 mA")
-cell.pmos("MS", "sd", "vg", "ms", "vin", 6.9, 0.5, note="sense, 1/50 of the pass device")
-cell.pmos("MSE", "tail", "enb_hv", "sd", "vin", 4, 0.5, note="cuts the sense loop in power-down")
+cell.pmos("MS", "sd", "vg", "ms", "vin", 27.6, 0.5, note="sense, 1/50 of the pass device")
+cell.pmos("MSE", "tail", "enb_hv", "sd", "vin", 8, 0.5, note="cuts the sense loop in power-down")
 
 # input pair, inn = fb on the diode side
 cell.pmos("M1", "d3", "inn", "tail", "tail", 24, 2, note="48 um2, tail stays 0.8 V below vin at 10 mA")
@@ -23,30 +23,36 @@ cell.nmos("M4", "n1", "d3", "vss", "vss", 8, 6, note="matches M3")
 
 # current-replicating branch and adaptive load
 cell.pmos("M1R", "x", "inn", "tail", "tail", 4.8, 2, note="1/5 copy of M1")
-cell.nmos("MXD", "x", "x", "sr", "vss", 1, 0.6, note="short L keeps the x pole far above the loop")
-cell.nmos("MR", "sr", "vbr", "vss", "vss", 1.5, 2, note="saturates at 1.5x the quiescent replica current")
-cell.nmos("MON", "vg", "x", "vss", "vss", 5, 0.6, note="x5 pull-down, several 100 uA when MR saturates")
+cell.nmos("MXD", "x", "x", "sr", "vss", 7.2, 0.6, note="MON at half of this, gmf/gm1 1.0 to 1.2 on the gmf bench")
+cell.nmos("MR", "sr", "vbr", "vss", "vss", 2, 2, note="saturates near 2x the quiescent replica current")
+cell.nmos("MON", "vg", "x", "vss", "vss", 3.6, 0.6, note="pull-down, a few 100 uA once MR saturates")
 
 # same branch on the vref side, into the pull-up, so the tail moves both halves alike
 cell.pmos("M2R", "xu", "inp", "tail", "tail", 4.8, 2, note="1/5 copy of M2")
 cell.pmos("M2RB", "xu", "ramp", "tail", "tail", 4.8, 2, note="soft-start copy of M2R, as M2B is of M2")
-cell.nmos("MXU", "xu", "xu", "su", "vss", 1, 0.6, note="same as MXD")
-cell.nmos("MRU", "su", "vbr", "vss", "vss", 1.5, 2, note="same as MR")
-cell.nmos("MUN", "pu", "xu", "vss", "vss", 5, 0.6, note="same device as MON, so up and down replicas cancel")
+cell.nmos("MXU", "xu", "xu", "su", "vss", 7.2, 0.6, note="same as MXD")
+cell.nmos("MRU", "su", "vbr", "vss", "vss", 2, 2, note="same as MR")
+cell.nmos("MUN", "pu", "xu", "vss", "vss", 3.6, 0.6, note="same device as MON, so up and down replicas cancel")
 
 # triode-edge bias that follows the tail
 cell.pmos("MBP", "vbr", "pbias", "vin", "vin", 0.4, 8, note="0.25 uA, half the fixed tail")
 cell.rppd("RBS", "vin", "mbs", 1, 94, note="26 kOhm, half the sense device")
-cell.pmos("MBS", "vbr", "vg", "mbs", "vin", 3.45, 0.5, note="half the sense device")
-cell.nmos("MB", "vbr", "vbr", "vss", "vss", 5, 2, note="MR at 1.5/5 of this at the same VGS")
+cell.pmos("MBS", "vbr", "vg", "mbs", "vin", 13.8, 0.5, note="half the sense device")
+cell.nmos("MB", "vbr", "vbr", "vss", "vss", 5, 2, note="MR at 2/5 of this at the same VGS")
 
-# pull-up: V1 transconductor and PMOS mirror
-cell.nmos("M5", "pu", "v1", "vss", "vss", 16, 6, note="balances MQ, V1 near 1 V keeps M4 saturated")
+# V1 transconductor: M5 against MQ on a tail that follows the load
+# The tail enters the pull-up (M5) and the pull-down (MQ) alike, so vg's
+# balance does not depend on it and M5's gm still grows with the load.
+cell.pmos("MVP", "vr", "pbias", "vin", "vin", 2, 4, note="one pbias unit, 2.5 uA")
+cell.nmos("MVR", "vr", "vr", "vss", "vss", 2, 6, note="balance level of V1, near 1 V")
+cell.nmos("M5", "pu", "v1", "t5", "vss", 32, 1, note="weak inversion up to 10 mA, t5 stays above M5T's saturation")
+cell.nmos("MQ", "vg", "vr", "t5", "vss", 32, 1, note="matches M5")
+cell.pmos("MQP", "q5", "pbias", "vin", "vin", 0.8, 4, note="1 uA fixed, low gm5 damps the light-load ring")
+cell.pmos("MQS", "q5", "vg", "vin", "vin", 6.9, 0.5, note="1/200 of the pass, 50 uA more at 10 mA")
+cell.nmos("MQN", "q5", "q5", "vss", "vss", 32, 2, note="diode for M5T, 1:1")
+cell.nmos("M5T", "t5", "q5", "vss", "vss", 32, 2, note="tail of M5 and MQ")
 
-# fixed pull-down that sets M5's share
-cell.pmos("MQP", "qn", "pbias", "vin", "vin", 16, 4, ng=2, note="20 uA")
-cell.nmos("MQN", "qn", "qn", "vss", "vss", 8, 2, note="diode for MQ, 1:1")
-cell.nmos("MQ", "vg", "qn", "vss", "vss", 8, 2, note="20 uA, does not follow the load")
+# pull-up mirror
 cell.pmos("M6", "pu", "pu", "vin", "vin", 16, 1, note="wide, keeps pu high enough for M5 and MUN at 10 mA")
 cell.pmos("M7", "vg", "pu", "vin", "vin", 16, 1, note="1:1")
 
@@ -57,7 +63,7 @@ cell.nmos("MSW", "n1", "rdy", "v1", "vss", 1, 0.6, note="series switch, a few kO
 cell.pmos("MHS", "hs", "rdy", "vin", "vin", 2, 0.5, note="hold branch off after rdy")
 cell.pmos("MHP", "hg", "pbias", "hs", "vin", 2, 4, note="one pbias unit, 2.5 uA")
 cell.nmos("MFD", "hg", "hg", "hn", "vss", 4, 0.6, note="same as MF, cancels its VGS")
-cell.nmos("MHN", "hn", "hn", "vss", "vss", 2, 6, note="M5/8 at 2.5 uA, M5's 20 uA point")
+cell.nmos("MHN", "hn", "hn", "vss", "vss", 2, 6, note="same as MVR, so V1 starts at the balance of M5 and MQ")
 cell.nmos("MF", "vin", "hg", "hf", "vss", 4, 0.6, note="sources 50 uA into V1 and Cm when low")
 cell.nmos("MHN2", "hf", "hn", "vss", "vss", 2, 6, note="2.5 uA sink, so MF sits at MFD's VGS")
 cell.nmos("MHG", "v1", "rdyb", "hf", "vss", 2, 0.6, note="switch, passes 50 uA with little drop")
@@ -71,7 +77,7 @@ cell.nmos("MRN", "ramp", "rdyb", "inn", "vss", 1, 0.6, note="ramp starts from fb
 
 # start-up kick: pulls vg down while the pass carries under about 20 uA
 cell.pmos("MKP", "kick", "pbias", "vin", "vin", 2, 4, note="2.5 uA, charges MK's gate in 150 ns")
-cell.pmos("MKS", "ks", "vg", "vin", "vin", 1.72, 0.5, note="1/200 of the pass")
+cell.pmos("MKS", "ks", "vg", "vin", "vin", 6.9, 0.5, note="1/200 of the pass")
 cell.nmos("MKN1", "ks", "ks", "vss", "vss", 1, 2, note="diode for MKN2, L 2 to match it")
 cell.nmos("MKN2", "kick", "ks", "vss", "vss", 25, 2, note="x25, kick off above 20 uA, well under the 0.1 mA load")
 cell.nmos("MKD", "kick", "kick", "vss", "vss", 3, 0.6, note="diode for MK, 1/80 of it")

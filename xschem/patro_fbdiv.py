@@ -43,6 +43,9 @@ cell.nmos("MT44", node(FALL_TAP), "sel", "pg", "vss", 1, 0.6,
 cell.pmos("MPSEL", "selb", "sel", "en_hv", "en_hv", 0.5, 4, note="weak, limits switching current from en_hv")
 cell.nmos("MNSEL", "selb", "sel", "vss", "vss", 0.5, 4, note="weak, drives one gate")
 
+# speed-up capacitor: fb follows most of a fast output step, not half
+cell.cmim("CFB", "vout", "fb", 44.7, 44.7, note="3 pF across the upper half")
+
 # wire loads
 cell.wire_load("CWFB", "fb", 5, note="fb route to the error amplifier")
 cell.wire_load("CWPG", "pg", 5, note="pg route to the comparator")
