@@ -182,6 +182,13 @@ Gate overrun after the 10 to 1 mA edge on ff_hot (open)
   fires. The output falls to 0.5 to 0.75 V. The divider capacitor makes the
   pull-up stronger. This is the next thing to fix.
 
+Wake-up at ss, 2.7 V and 105 C is slower (open)
+  The crossing takes 2.18 us against 2 us and the 1.6 us budget (1.96 us in
+  the first cut), and ss_cold at -40 C takes 1.95 us. Stage 1 and its
+  replicas run from a tail that follows the pass current, and the pass gate
+  now carries four times the capacitance, so the first part of the ramp is
+  slower. Not yet worked on.
+
 Benches and simulation
 ----------------------
 
