@@ -10,34 +10,36 @@ cell = Cell("patro_ea",
 
 # tail: fixed part plus load sense
 cell.pmos("MT", "tail", "pbias", "vin", "vin", 0.8, 8, note="0.5 uA fixed, keeps gm1 low at 0.1 mA")
-cell.rppd("RS", "vin", "ms", 1, 47, note="13 kOhm, the sense grows slower than the load above 1 mA")
-cell.pmos("MS", "sd", "vg", "ms", "vin", 27.6, 0.5, note="sense, 1/50 of the pass device")
-cell.pmos("MSE", "tail", "enb_hv", "sd", "vin", 8, 0.5, note="cuts the sense loop in power-down")
+cell.rppd("RS", "vin", "ms", 1, 3.6, note="1 kOhm, light degeneration, so the tail is about 25 uA at 1 mA")
+cell.pmos("MS", "sd", "vg", "ms", "vin", 55.2, 0.5, note="sense, 1/25 of the pass device")
+cell.pmos("MSC", "sc", "pbias", "sd", "vin", 24, 2, note="caps the sense near 60 uA, or the pair leaves saturation at 10 mA on ff_hot")
+cell.pmos("MSE", "tail", "enb_hv", "sc", "vin", 8, 0.5, note="cuts the sense loop in power-down")
 
 # input pair, inn = fb on the diode side
-cell.pmos("M1", "d3", "inn", "tail", "tail", 24, 2, note="48 um2, tail stays 0.8 V below vin at 10 mA")
-cell.pmos("M2", "n1", "inp", "tail", "tail", 24, 2, note="matches M1")
-cell.pmos("M2B", "n1", "ramp", "tail", "tail", 24, 2, note="soft start, the lower of vref and ramp leads")
-cell.nmos("M3", "d3", "d3", "vss", "vss", 8, 6, note="mirror load, 48 um2")
-cell.nmos("M4", "n1", "d3", "vss", "vss", 8, 6, note="matches M3")
+cell.pmos("M1", "d3", "inn", "tail", "tail", 96, 2, note="weak inversion up to the tail ceiling, so gm1 follows the load")
+cell.pmos("M2", "n1", "inp", "tail", "tail", 96, 2, note="matches M1")
+cell.pmos("M2B", "n1", "ramp", "tail", "tail", 96, 2, note="soft start, the lower of vref and ramp leads")
+cell.nmos("M3", "d3", "d3", "vss", "vss", 32, 6, note="low VGS at 30 uA, keeps M1 saturated with fb at 0.6 V")
+cell.nmos("M4", "n1", "d3", "vss", "vss", 32, 6, note="matches M3")
 
 # current-replicating branch and adaptive load
-cell.pmos("M1R", "x", "inn", "tail", "tail", 4.8, 2, note="1/5 copy of M1")
-cell.nmos("MXD", "x", "x", "sr", "vss", 7.2, 0.6, note="MON at half of this, gmf/gm1 1.0 to 1.2 on the gmf bench")
+cell.pmos("M1R", "x", "inn", "tail", "tail", 19.2, 2, note="1/5 copy of M1")
+cell.nmos("MXD", "x", "x", "sr", "vss", 28.8, 0.6, note="MON at half of this")
 cell.nmos("MR", "sr", "vbr", "vss", "vss", 2, 2, note="saturates near 2x the quiescent replica current")
-cell.nmos("MON", "vg", "x", "vss", "vss", 3.6, 0.6, note="pull-down, a few 100 uA once MR saturates")
+cell.nmos("MON", "vg", "x", "vss", "vss", 14.4, 0.6, note="pull-down, wide for a fast gate edge")
 
 # same branch on the vref side, into the pull-up, so the tail moves both halves alike
-cell.pmos("M2R", "xu", "inp", "tail", "tail", 4.8, 2, note="1/5 copy of M2")
-cell.pmos("M2RB", "xu", "ramp", "tail", "tail", 4.8, 2, note="soft-start copy of M2R, as M2B is of M2")
-cell.nmos("MXU", "xu", "xu", "su", "vss", 7.2, 0.6, note="same as MXD")
+cell.pmos("M2R", "xu", "inp", "tail", "tail", 19.2, 2, note="1/5 copy of M2")
+cell.pmos("M2RB", "xu", "ramp", "tail", "tail", 19.2, 2, note="soft-start copy of M2R, as M2B is of M2")
+cell.nmos("MXU", "xu", "xu", "su", "vss", 28.8, 0.6, note="same as MXD")
 cell.nmos("MRU", "su", "vbr", "vss", "vss", 2, 2, note="same as MR")
-cell.nmos("MUN", "pu", "xu", "vss", "vss", 3.6, 0.6, note="same device as MON, so up and down replicas cancel")
+cell.nmos("MUN", "pu", "xu", "vss", "vss", 14.4, 0.6, note="same device as MON, so up and down replicas cancel")
 
 # triode-edge bias that follows the tail
 cell.pmos("MBP", "vbr", "pbias", "vin", "vin", 0.4, 8, note="0.25 uA, half the fixed tail")
-cell.rppd("RBS", "vin", "mbs", 1, 94, note="26 kOhm, half the sense device")
-cell.pmos("MBS", "vbr", "vg", "mbs", "vin", 13.8, 0.5, note="half the sense device")
+cell.rppd("RBS", "vin", "mbs", 1, 7.2, note="2 kOhm, twice RS")
+cell.pmos("MBC", "vbr", "pbias", "bc", "vin", 12, 2, note="half of MSC, so MR follows the capped tail")
+cell.pmos("MBS", "bc", "vg", "mbs", "vin", 27.6, 0.5, note="half the sense device")
 cell.nmos("MB", "vbr", "vbr", "vss", "vss", 5, 2, note="MR at 2/5 of this at the same VGS")
 
 # V1 transconductor: M5 against MQ on a tail that follows the load
@@ -91,7 +93,7 @@ cell.nmos("MPD", "vcm", "enb_hv", "vss", "vss", 0.3, 4,
           note="a few uA, far above 8.5 nA of pass leakage on ff, 105 C")
 
 # compensation
-cell.cmim("CM", "vcm", "v1", 51.6, 51.6, note="outer Miller, 4 pF, 0.6 MHz crossover at 0.1 mA")
+cell.cmim("CM", "vcm", "v1", 73, 73, note="outer Miller, 8 pF, holds the 1 to 3 mA margin")
 cell.cmim("CF", "vcm", "vg", 57.7, 57.7, note="inner Miller, 5 pF, damps the vg and vout pair")
 
 # wire loads

@@ -44,7 +44,7 @@ cell.pmos("MPSEL", "selb", "sel", "en_hv", "en_hv", 0.5, 4, note="weak, limits s
 cell.nmos("MNSEL", "selb", "sel", "vss", "vss", 0.5, 4, note="weak, drives one gate")
 
 # speed-up capacitor: fb follows most of a fast output step, not half
-cell.cmim("CFB", "vout", "fb", 44.7, 44.7, note="3 pF across the upper half")
+cell.cmim("CFB", "vout", "fb", 36.5, 36.5, note="2 pF across the upper half, more costs margin at 1 to 3 mA")
 
 # wire loads
 cell.wire_load("CWFB", "fb", 5, note="fb route to the error amplifier")
