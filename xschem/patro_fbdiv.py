@@ -44,6 +44,9 @@ cell.nmos("MT44", node(FALL_TAP), "sel", "pg", "vss", 1, 0.6,
 cell.pmos("MPSEL", "selb", "sel", "en_hv", "en_hv", 0.5, 0.5, note="minimum logic")
 cell.nmos("MNSEL", "selb", "sel", "vss", "vss", 0.5, 0.6, note="minimum logic")
 
+# speed-up capacitor: fb follows most of a fast output step, not half
+cell.cmim("CFB", "vout", "fb", 36.5, 36.5, note="2 pF across the upper half, more costs margin at 1 to 3 mA")
+
 # wire loads
 cell.wire_load("CWFB", "fb", 5, note="fb route to the error amplifier")
 cell.wire_load("CWPG", "pg", 5, note="pg route to the comparator")
