@@ -1,8 +1,8 @@
 PATRO gm1 and gmf of the error amplifier at its closed-loop operating point
 * The regulator is closed through the divider for the operating point, as in loopgain.
-* V1 and vg are then held by sources at exactly their own operating point, so nothing
-* downstream moves in AC and each source's current at 100 Hz is the current that the
-* amplifier pushes into that node. gm1 is the current into V1, gmf the
+* In AC, V1 and vg are held at ground through 1 F, so nothing downstream moves and
+* each hold's current at 100 Hz is the current that the amplifier pushes into that
+* node. gm1 is the current into V1, gmf the
 * current into vg from the replica branches, both for 1 V of differential input
 * (fb up 0.5 V, vref down 0.5 V).
 .include $ROOT/spice/patro_core.spice
@@ -26,11 +26,16 @@ Xpg vin 0 vdd_lo en pg vref icmp en_hv enb_hv rdy sel pgood patro_pgood
 * differential input on fb, no DC
 Vi fbc fbd dc 0 ac 0.5
 
-* V1 and vg holds, open until the closed-loop operating point is known
-Rhold1 xcore.xea.v1 hold1 1e15
-Vhold1 hold1 0 dc 0
-Rholdg xcore.vg holdg 1e15
-Vholdg holdg 0 dc 0
+* V1 and vg held by 1 F to ground: open at DC, so the operating point is the free
+* one, and about 1.6 mOhm at 100 Hz
+Vhold1 xcore.xea.v1 hold1 dc 0
+Chold1 hold1 0 1
+Vholdg xcore.vg holdg dc 0
+Choldg holdg 0 1
+
+* The operating point has other solutions (output at 0 V or at vin), so it starts
+* from a regulating guess.
+.nodeset v(vout)=1.2 v(fbd)=0.6 v(fbc)=0.6
 
 .control
 set wr_singlescale
@@ -41,18 +46,8 @@ foreach load 0.1 1 10
   alterparam iload={$load}m
   reset
 
-  * free operating point, then the holds closed at exactly its V1 and vg
-  op
-  let v1dc = v(xcore.xea.v1)
-  let vgdc = v(xcore.vg)
-  alter Vhold1 dc = $&v1dc
-  alter Vholdg dc = $&vgdc
-  alter Rhold1 = 1m
-  alter Rholdg = 1m
   op
   set vodc = $&v(vout)
-  set i1dc = $&i(Vhold1)
-  set igdc = $&i(Vholdg)
 
   ac dec 1 100 1k
   let gm1 = real(i(Vhold1))
@@ -60,9 +55,7 @@ foreach load 0.1 1 10
   let gmf = real(i(Vholdg))
   let gmfq = imag(i(Vholdg))
   let vout_dc = $vodc + 0*gm1
-  let hold1_dc = $i1dc + 0*gm1
-  let holdg_dc = $igdc + 0*gm1
-  wrdata gmf_{$load}ma.dat gm1 gm1q gmf gmfq vout_dc hold1_dc holdg_dc
+  wrdata gmf_{$load}ma.dat gm1 gm1q gmf gmfq vout_dc
 end
 .endc
 .end

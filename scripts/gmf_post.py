@@ -6,11 +6,10 @@ import numpy as np
 import patro_measure as measure
 
 LOADS = (("0p1ma", "0.1"), ("1ma", "1"), ("10ma", "10"))
-COLUMNS = ("frequency", "gm1", "gm1q", "gmf", "gmfq", "vout_dc", "hold1_dc", "holdg_dc")
+COLUMNS = ("frequency", "gm1", "gm1q", "gmf", "gmfq", "vout_dc")
 
-# The operating point must be the regulating one, and closing the holds must not move it.
+# The operating point must be the regulating one.
 VOUT_RANGE = (1.1, 1.3)
-HOLD_LIMIT = 0.1e-6
 QUADRATURE = 0.01
 
 
@@ -20,10 +19,6 @@ def transconductances(data, name):
     vout = data["vout_dc"][row]
     if not VOUT_RANGE[0] <= vout <= VOUT_RANGE[1]:
         raise measure.MeasureError(f"{name}: vout is {vout:.4g} V at the operating point, not regulating")
-    for hold in ("hold1_dc", "holdg_dc"):
-        if abs(data[hold][row]) > HOLD_LIMIT:
-            raise measure.MeasureError(
-                f"{name}: {hold} carries {data[hold][row]:.3g} A, so the hold moved the operating point")
 
     values = []
     for real, quadrature in (("gm1", "gm1q"), ("gmf", "gmfq")):

@@ -8,7 +8,7 @@ NAMES = ["gm1_us_0p1ma", "gmf_us_0p1ma", "gmf_ratio_0p1ma", "gm1_us_1ma", "gmf_u
          "gm1_us_10ma", "gmf_us_10ma", "gmf_ratio_10ma", "gmf_ratio_min", "gmf_ratio_max"]
 
 
-def write_gmf(folder, gms, vout=1.2, hold=1e-9, quadrature=1e-4, skip=None):
+def write_gmf(folder, gms, vout=1.2, quadrature=1e-4, skip=None):
     """One file per load with gm1 and gmf (in uS) at 100 Hz and 1 kHz."""
     for load, (gm1, gmf) in zip(LOADS, gms):
         if load == skip:
@@ -21,8 +21,6 @@ def write_gmf(folder, gms, vout=1.2, hold=1e-9, quadrature=1e-4, skip=None):
             "gmf": np.full(2, gmf * 1e-6),
             "gmfq": quadrature * gmf * 1e-6 * frequency / 100,
             "vout_dc": np.full(2, vout),
-            "hold1_dc": np.full(2, hold),
-            "holdg_dc": np.full(2, -hold),
         }
         write_wrdata(folder / f"gmf_{load}ma.dat", columns)
 
@@ -58,7 +56,6 @@ def test_gmf_post_picks_extremes_in_either_order(tmp_path, gms, low, high):
     (dict(gms=[(10.0, -9.0), (30.0, 36.0), (60.0, 66.0)]), "not in phase"),
     (dict(gms=[(-10.0, 9.0), (30.0, 36.0), (60.0, 66.0)]), "not in phase"),
     (dict(vout=2.9), "not regulating"),
-    (dict(hold=2e-6), "moved the operating point"),
     (dict(quadrature=0.05), "quadrature"),
 ])
 def test_gmf_post_refuses_a_wrong_operating_point_or_sign(tmp_path, change, message):
