@@ -19,8 +19,14 @@ X1 vin 0 vout vref en vdd_lo pgood patro
 op
 let vout_op = v(vout)
 echo "operating point: vout $&vout_op V"
-ac dec 20 1k 10meg
-let rejection = -db(v(vout)/v(sup))
-meas ac psrr_db find rejection at=100k
+
+* A dead or latched output rejects the supply well, so only a regulating one counts.
+if vout_op > 1.1 and vout_op < 1.3
+  ac dec 20 1k 10meg
+  let rejection = -db(v(vout)/v(sup))
+  meas ac psrr_db find rejection at=100k
+else
+  echo "psrr: vout is not regulating at the operating point"
+end
 .endc
 .end

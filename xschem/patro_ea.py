@@ -93,8 +93,8 @@ cell.nmos("MPD", "vcm", "enb_hv", "vss", "vss", 0.3, 4,
           note="a few uA, far above 8.5 nA of pass leakage on ff, 105 C")
 
 # compensation
-cell.cmim("CM", "vcm", "v1", 73, 73, note="outer Miller, 8 pF, holds the 1 to 3 mA margin")
-cell.cmim("CF", "vcm", "vg", 57.7, 57.7, note="inner Miller, 5 pF, damps the vg and vout pair")
+cell.cmim("CM", "vcm", "v1", 63.2, 63.2, note="outer Miller, 6 pF, more slows the last 2% of the wake-up")
+cell.cmim("CF", "vcm", "vg", 60.5, 60.5, note="inner Miller, 5.5 pF, damps the vg and vout pair at 0.1 mA and 3 mA")
 
 # wire loads
 cell.wire_load("CW1", "v1", 15)
