@@ -124,18 +124,23 @@ Ringing after the 10 to 1 mA step (open)
 Loop redesign
 -------------
 
-The second cut widens the pass device to 1380 um (sense and kick copies scaled
-with it), sets the replica gain so that gmf is close to gm1, and replaces the
-fixed M5 and MQ by a pair on a tail that follows the load. Figures are from
-``signoff sim`` runs (schematic) unless an entry says scratch deck.
+The loop was redesigned in two steps. The first widened the pass device to
+1380 um (sense and kick copies scaled with it), set the replica gain so that
+gmf was close to gm1, and replaced the fixed M5 and MQ by a pair on a tail
+that follows the load. It met the margins but not the load steps. The second
+gave stage 1 about four times the tail at 1 mA, with a ceiling at 10 mA, and
+reset the compensation. Figures are from ``signoff sim`` runs (schematic)
+unless an entry says scratch deck, which means a copy of the tree with one
+change, run through ``signoff sim`` at the named corner.
 
-gmf several times gm1
+gmf several times gm1 (first step)
   The gmf bench read 1.85, 2.21 and 2.24 at 0.1, 1 and 10 mA (tt) with MON
   at 0.56 of MXD, about twice the weak-inversion estimate. With MR saturating
   at 1.5 times the replica current the ratio also rose with load, because MR
   and MB leave weak inversion. Fix: MR and MRU at 2/2 um (saturation near
-  twice the replica current) and MON at half of MXD (3.6 against 7.2 um). The
-  ratio is now 0.98 to 1.17 over the three loads and corners.
+  twice the replica current) and MON at half of MXD. The ratio was then 0.98
+  to 1.17 over the three loads and corners, with the small tail of the first
+  step. The second step raised it again (open entry below).
 
 M5's current could not simply follow the load
   A pull-down MQ fed from a sense copy of the pass device makes vg
@@ -144,53 +149,109 @@ M5's current could not simply follow the load
   sense copy) enters the pull-up and the pull-down alike. M5 and MQ balance
   when V1 equals vr, a diode at the V1 hold's own level, so the hold targets
   the balance point at every load. The pair also caps the pull-up that V1 can
-  command at the tail current, which removes the 0.33 V gate overrun of the
+  command at the tail current, which removed the 0.33 V gate overrun of the
   first cut at tt.
 
-Light-load ring after the new pair
-  With 3 uA of fixed tail the 0.1 to 0.2 mA ring ratio was 0.41 (tt). A
-  scratch scan from the operating point gave 0.42 as built, 0.34 with 1 uA
-  and 3 pF more Cf, 0.34 with 2 pF more Cm, and 0.24 with all three. A
-  smaller Cm (2 pF) made it worse (0.62), because the outer crossover moves
-  towards the vg and vout pair. Fix: 1 uA fixed tail (MQP), Cm 4 pF, Cf 5 pF
-  and the divider capacitor, 0.29 at tt and 0.20 on ss_cold.
+Undershoot held near 210 mV by a small tail
+  After the first step every change of Cm (2 to 6 pF), Cf (5 to 8 pF), the
+  divider capacitor (0 to 6 pF) or MR's saturation point left the undershoot
+  at 206 to 236 mV on tt and 220 to 450 mV on ff_hot. Internal nodes of a
+  scratch step show the cause. fb steers the pair fully within 50 ns, but
+  with about 7 uA of tail at 1 mA the replica can add well under 1 uA to x,
+  so vg only follows vout through Cf and the amplifier adds almost nothing
+  for 50 ns. A 13 kOhm resistor under the 1/50 sense device kept the tail
+  small. Fix: the sense device went to 1/25 of the pass device over 1 kOhm,
+  the pair and its replicas to four times the width (96/2 um, still weakly
+  inverted), and MON and MXD to four times the width. The tail is now about
+  25 uA at 1 mA. Scratch runs show the dip tracking gmf (the pull-down's
+  small-signal strength) almost one to one, and hardly moving with Cm.
 
-Cm of 6 pF slowed the light-load wake-up
-  With Cm at 6 pF and Cf at 8 pF the output after the 0.1 mA wake-up was
-  still 45 mV high 5 us after enable, so the light step started from an
-  unsettled level and its ring ratio read 0.0008. Fix: Cm back to 4 pF.
+Regulation lost at 10 mA on ff_hot with the larger tail
+  Without a limit the tail reached about 100 uA at 10 mA and the output sat
+  at 1.13 V on ff_hot (operating point of a scratch deck). Two causes: the
+  pair's tail node was only 0.12 V above the mirror diode d3, so M1 was in
+  triode with fb at 0.6 V, and the 8/6 um mirror needed 1.18 V of VGS at
+  30 uA. Fix: MSC, a pbias-biased PMOS in series with the sense device,
+  caps the tail near 60 uA (MBC does the same for the adaptive-load bias),
+  and M3 and M4 went to 32/6 um. The output is now within 2 mV of 1.2 V at
+  10 mA on every corner.
 
-Oscillation with less tail degeneration
-  The source resistor of the tail's sense device at 9 or 6.5 kOhm (against
-  13 kOhm) gave a large-signal oscillation at 1 and 10 mA (tt), about 0.8 V
-  peak to peak. The sense loop through the tail then has too much gain.
-  Kept at 13 kOhm.
+Margin of 28 to 37 deg at 1 to 3 mA
+  With 6 pF across the divider's upper half the larger gmf put the unity
+  crossing at 6 to 16 MHz. Cm hardly moves it, because this crossing is set
+  by the fast path through the replicas and Cf, not by Cm. Fix: the divider
+  capacitor went to 2 pF and Cf to 5.5 pF. The smallest margin over the five
+  loads is now about 50 deg (ff_hot, 3 mA), at the cost of a few mV of
+  undershoot.
 
-Load-step undershoot stays near 210 mV (open)
-  Every variant tried at tt (Cm 2 to 6 pF, Cf 5 to 8 pF, divider capacitor 0
-  to 6 pF, MON 3.6 or 5 um, MR saturating at 1.5 to 2 times) gave 206 to 236
-  mV. Internal nodes of a scratch step at 1 mA show why: fb falls 186 mV in
-  50 ns, which steers the pair fully, but the replica surplus beyond MR's
-  saturation is about a twentieth of a tail of under 10 uA, so x rises only
-  0.2 V and MON arrives too late. More tail at 1 mA is the plain cure, and
-  it oscillated (entry above).
+Cm of 12 pF broke the 0.1 mA start-up
+  A large Cm looked free in the load step and the margins, but the scratch
+  runs' light-load step started from an output that had risen to 2 to 3 V
+  after the 0.1 mA wake-up on tt and ff_hot. V1, charged through Cm, could
+  not bring up the pull-up in time, and the ring ratio read near zero from a
+  still-falling output. Fix: Cm of 8 pF at most, and every variant since has
+  been checked for the highest output of the light-load run.
 
-Gate overrun after the 10 to 1 mA edge on ff_hot (open)
-  On ff_hot vg rises 0.45 V past its 1 mA value (3.16 V against 2.70 V),
-  the pass device turns off, its sense copies stop and the tail collapses
-  to its fixed part, so the amplifier cannot pull vg back until the kick
-  fires. The output falls to 0.5 to 0.75 V. The divider capacitor makes the
-  pull-up stronger. This is the next thing to fix.
+Wake-up of 1.97 us on ss_cold with Cm of 8 pF (signoff run)
+  The output reached 1.15 V in 1 us and then crept into the 2% band over
+  another microsecond, and the cycle bench took 2.16 us. The creep is the
+  doublet of the V1 integrator with gmf above gm1. Fix: Cm of 6 pF, with Cf
+  at 5.5 pF to keep the 3 mA margin. Scratch runs gave 1.39 us on ss_cold
+  and 1.40 to 1.52 us in the cycle bench.
 
-Wake-up at ss, 2.7 V and 105 C is slower (open)
-  The crossing takes 2.18 us against 2 us and the 1.6 us budget (1.96 us in
-  the first cut), and ss_cold at -40 C takes 1.95 us. Stage 1 and its
-  replicas run from a tail that follows the pass current, and the pass gate
-  now carries four times the capacitance, so the first part of the ramp is
-  slower. Not yet worked on.
+Light-load ring on ff_hot near the limit
+  The 0.1 to 0.2 mA step reads 0.29 to 0.31 on ff_hot, against 0.01 to 0.2
+  elsewhere. At 105 C on the fast corner the output sits 19 mV high at
+  0.1 mA and 8 mV lower at 0.2 mA (operating point, scratch deck), so most of
+  the rebound is the change of the settled level. The DC loop gain at
+  0.1 mA is 52 dB there against 91 dB on tt. The offset at light load and
+  high temperature is open; Cf of 5.5 pF brought the ratio just under 0.3.
+
+gmf above gm1 (open)
+  gmf/gm1 is 1.4 to 2.0 on tt and ss_cold and up to about 3 on ff_hot at
+  10 mA. Bringing it to 1 with a smaller MON or an earlier saturating MR
+  costs the undershoot one for one (records under ``doc/attempts/``). The
+  load step needs a strong fast path, and with gmf held at gm1 that means a
+  larger gm1 too, which the tail ceiling and the 10 mA headroom limit.
 
 Benches and simulation
 ----------------------
+
+gmf bench: holds that moved the operating point
+  The first gmf bench closed two voltage sources on V1 and vg at the values
+  of a free operating point. Held that way, vg sets vout through the whole
+  gain of the pass device, so an error of a few tenths of a mV in vg moved
+  vout and drove 0.1 to 0.9 uA into the holds. Fix: 1 F from each node to
+  ground through a 0 V source, open at DC and about 1.6 mOhm at 100 Hz, and a
+  nodeset on vout and fb so the operating point starts near regulation. On
+  ff_hot at 0.1 mA the operating point still lands with vout at vin, and the
+  post refuses it (open).
+
+Accuracy runs taking 60% of CI
+  The 120 accuracy runs (30 samples at four conditions) took 70 of the 115
+  CPU minutes of a sign-off run, because the 2 ns print step also capped the
+  time step over 16 us. Fix: a 10 ns step. The settled outputs agree within
+  0.1 mV at the four conditions (nominal sample, tt) and each run takes a
+  third of the time.
+
+Loop-open sweep without an operating point on ss_cold (open)
+  After the loop redesign the first point of the loopopen sweep (pass device
+  off) no longer converges on ss_cold. gmin and source stepping fail and the
+  transient fallback stops. A nodeset on vg and more stepping did not help.
+  tt and ff_hot read 0.37 mV and 0.00001 mV of hysteresis.
+
+Supply rejection of a dead regulator
+  With the amplifier's inputs swapped (the planted fault) the psrr bench
+  printed 89.5 dB, because an output stuck at 0 V rejects the supply well.
+  Fix: the bench measures only when vout is between 1.1 and 1.3 V at the
+  operating point.
+
+Planted fault no longer failing main_typical
+  With the inputs swapped the output now decays towards 0 V instead of
+  settling at a wrong level, so the wakeup post finds no wake-up time and
+  the run gives no value, which the fault check does not count as a catch.
+  The same fault sends the input current to 602 uA at 0.1 mA, so its entry
+  now names the quiescent row.
 
 Output at 1.69 V 36 ns into a wake-up
   A deck started with ``uic`` had vg at 0 V at t = 0, which turned the pass

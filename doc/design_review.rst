@@ -136,3 +136,86 @@ Second review
      - A vin-domain detector of vdd_lo forces en_hv low and enb_hv high, and
        MOS capacitors make the latch come up disabled.
      - ``bias`` rows ``bias_enhv_no_vdd_lo`` and ``bias_enhv_vdd_lo_lost``
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a designer reads it (netlists, the tt
+waveforms of the load step and wake-up, the sign-off table, runs at the
+crossings and with 30 mismatch samples), and the revised plan was reviewed
+once more by working cases by hand. Findings D6 to D8 concern the drawn core
+and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - tt, 10 to 1 mA edge: the pull-up carried vg 0.33 V past its 1 mA
+       value and vout fell to 0.87 V, while the rows read only the dip after
+       the rising edge and the peak after the falling one.
+     - fatal
+     - The load-step figures are the largest dip and the largest rise after
+       either edge, each against the output settled before that edge. The
+       gate overrun is gone with the M5 and MQ pair and the faster stage 1.
+     - ``loadstep`` rows ``loadstep_undershoot`` and ``loadstep_overshoot``
+       at every corner; pytest cases with a ring-back after the falling edge
+       and unequal excursions in both orders
+   * - D2
+     - Every corner: the adaptive load made gmf several times gm1, so the
+       zero cancellation of the technique was not in the circuit.
+     - serious
+     - MR and MON resized (first step, 0.98 to 1.17). The released design
+       trades part of it back for the load step, so gmf/gm1 is 1.4 to 2.0 on
+       tt and ss_cold and higher on ff_hot at 10 mA. Open, with three
+       attempt records.
+     - ``gmf`` bench, rows ``gmf_ratio_low`` and ``gmf_ratio_high``
+       (pending)
+   * - D3
+     - tt, 1 to 10 mA: a 0.68 V gate swing and vg following vout through Cf
+       gave 312 mV of dip (409 mV at ss, 2.7 V, 105 C).
+     - fatal
+     - Pass device four times wider (1380 um, swing 0.33 to 0.39 V), a
+       2 pF capacitor across the divider's upper half, and a stage 1 with
+       about 25 uA of tail at 1 mA and four times wider replica pull-downs.
+     - ``loadstep`` at every corner and at the crossings
+   * - D4
+     - ss, 2.7 V, 105 C: wake-up 1.96 us against 2 us.
+     - serious
+     - Cm of 6 pF with the faster stage 1 removes the slow final approach.
+     - Row ``wakeup_time_ss_hot``; ``make crossings``
+   * - D5
+     - tt, 30 mismatch samples of the pgood bench: two samples stopped with
+       'timestep too small' at the rising threshold.
+     - serious
+     - Two faults at the tap switch-over fixed (a 310 kOhm filter ahead of
+       the comparator's gate, a select inverter that stays on its rails).
+       The stop itself moves between seeds at about 1% of runs and looks
+       like a Newton step of the device model rather than the circuit.
+     - Rows ``pgood_rise_mismatch`` and ``pgood_hysteresis_mismatch`` (30
+       samples, 3 sigma)
+   * - D9
+     - 0.1 mA, tt: with MR saturating at 2 times and MON five times MXD,
+       gmf/gm1 was about 4.
+     - serious
+     - As D2.
+     - ``gmf`` bench at every corner
+   * - D10
+     - 0.1 to 0.2 mA step: the vg and vout pair damped to about 0.2 by a
+       fixed 20 uA in M5.
+     - serious
+     - M5 and MQ on a tail of 1 uA plus a 1/200 sense copy, Cf 5.5 pF.
+     - Row ``light_load_ringing`` at every corner
+   * - D11
+     - ss, 2.7 V, -40 C: a kick device scaled with the pass would charge its
+       gate too late for rdy.
+     - serious
+     - Only the kick's sense copy MKS is scaled with the pass device. MK,
+       its diode and its bias are unchanged.
+     - ``wakeup`` and ``cycle`` at every corner, row
+       ``wakeup_time_ss_hot``
