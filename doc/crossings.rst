@@ -49,58 +49,73 @@ no row, and a missed row is only listed.
 Results
 -------
 
-Schematic, every block in transistors with estimated wire loads, commit
-22caa8d (the circuit of the first cut), ``make crossings``. Every run
-finished. The stretch rows (the 120 mV undershoot and the gate slew ratio)
-gate nothing.
+Schematic, every block in transistors with estimated wire loads, the
+released circuit (commit 7c19b7c, run from commit 9fd7aff), ``make crossings
+JOBS=8``. The project rows held at 105 C on ss_cold (``wakeup_time_ss_hot``,
+``loadstep_undershoot_ss_hot``, ``bias_rdy_hot``) take 105 C at every
+crossing here, so at ss_cold_high and ss_cold_bcs they read ss at 3.3 V and
+105 C and ss at 2.7 V, 105 C with bcs passives, two more points inside the
+specification's ranges. ``loadstep_undershoot_ss_hot`` was added to the
+configuration while the target ran, so the first three crossings did not run
+it ("not run"); the plain ``loadstep_undershoot`` row gives the ss_hot figure.
+The stretch rows (the 120 mV undershoot and the gate slew ratio) gate
+nothing.
 
 .. The table below is written by scripts/crossings_table.py.
 
 ===========================  ===============================  ===============  ===============  ===============  ===============  ===============  ===============
 Row                          Limit                            ss_hot           ff_cold          ff_hot_low       ss_cold_high     ff_hot_wcs       ss_cold_bcs
 ===========================  ===============================  ===============  ===============  ===============  ===============  ===============  ===============
-main_typical                 at least 1.164, at most 1.236 V  1.2008 met       1.2003 met       1.2015 met       1.1998 met       1.2009 met       1.2002 met
-main_corners                 at least 1.164, at most 1.236 V  1.2008 met       1.2003 met       1.2015 met       1.1998 met       1.2009 met       1.2002 met
-wakeup_time                  at most 2 us                     1.9593 met       1.1 met          1.3751 met       1.5887 met       1.652 met        1.2942 met
-wakeup_overshoot             at most 5 %                      0.1014 met       0.0542 met       0.0888 met       0.0661 met       0.0883 met       0.0677 met
-loadstep_undershoot          at most 200 mV                   642.3715 MISSED  246.1015 MISSED  520.2976 MISSED  577.1111 MISSED  597.0945 MISSED  270.8447 MISSED
-loadstep_overshoot           at most 200 mV                   277.6595 MISSED  134.7957 met     237.061 MISSED   213.4595 MISSED  252.8373 MISSED  153.653 met
-loadstep_undershoot_stretch  at most 120 mV                   642.3715 MISSED  246.1015 MISSED  520.2976 MISSED  577.1111 MISSED  597.0945 MISSED  270.8447 MISSED
-gate_slew_ratio              at most 1.5                      1.2109 met       1.3811 met       1.356 met        1.2743 met       1.2708 met       1.3378 met
-phase_margin                 at least 45 deg                  55.509 met       53.5038 met      51.5778 met      56.6579 met      52.6067 met      56.3031 met
-pgood_rise                   at least 92, at most 94 %        93.0711 met      93.0588 met      93.1062 met      93.0583 met      93.0941 met      93.0458 met
-pgood_hysteresis             at least 1.5, at most 2.5 %      2.14067 met      2.14867 met      2.138 met        2.15792 met      2.14725 met      2.14367 met
-light_load_ringing           at most 0.3                      0.449 MISSED     0.5786 MISSED    0.6093 MISSED    0.4458 MISSED    0.4727 MISSED    0.5634 MISSED
+main_typical                 at least 1.164, at most 1.236 V  1.2012 met       1.2005 met       1.2025 met       1.2003 met       1.2012 met       1.2004 met
+main_corners                 at least 1.164, at most 1.236 V  1.2012 met       1.2005 met       1.2025 met       1.2003 met       1.2012 met       1.2004 met
+wakeup_time                  at most 2 us                     1.5035 met       1.1582 met       1.0088 met       1.337 met        1.27 met         1.1971 met
+wakeup_overshoot             at most 5 %                      0.0662 met       0.0137 met       0.1159 met       0.019 met        0.0553 met       0.0373 met
+loadstep_undershoot          at most 200 mV                   206.7214 MISSED  126.3875 met     188.3175 met     140.1135 met     193.2047 met     137.399 met
+loadstep_overshoot           at most 200 mV                   133.0265 met     84.9803 met      116.8796 met     99.4081 met      126.1241 met     93.214 met
+loadstep_undershoot_stretch  at most 120 mV                   206.7214 MISSED  126.3875 MISSED  188.3175 MISSED  140.1135 MISSED  193.2047 MISSED  137.399 MISSED
+gate_slew_ratio              at most 1.5                      1.5174 MISSED    1.1216 met       1.4259 met       1.3484 met       1.5354 MISSED    1.1636 met
+phase_margin                 at least 45 deg                  78.9971 met      67.4711 met      70.1787 met      69.6807 met      79.1508 met      70.7424 met
+pgood_rise                   at least 92, at most 94 %        93.0831 met      93.0688 met      93.1104 met      93.0691 met      93.1002 met      93.0542 met
+pgood_hysteresis             at least 1.5, at most 2.5 %      2.15658 met      2.16633 met      2.14542 met      2.17667 met      2.15542 met      2.15058 met
+light_load_ringing           at most 0.3                      0.2488 met       0.1126 met       0.3022 MISSED    0.0001 met       0.2159 met       0.165 met
+phase_margin_over_load       at least 45 deg                  59.1394 met      50.4118 met      FAILED           56.4056 met      55.8612 met      56.0252 met
+wakeup_time_ss_hot           at most 2 us                     1.5035 met       0.8263 met       1.0088 met       1.298 met        1.27 met         1.0832 met
 bias_block_startup           at most 1 us                     0.018068 met     0 met            0 met            0.00555 met      0 met            0 met
 bias_rdy                     at most 300 ns                   310.483 MISSED   75.998 met       273.292 met      87.151 met       137.146 met      161.553 met
+bias_rdy_hot                 at most 300 ns                   310.483 MISSED   173.534 met      273.292 met      180.127 met      137.146 met      321.571 MISSED
 bias_enhv_on                 at least 0.9                     1 met            1 met            1 met            1 met            1 met            1 met
 bias_enhv_off                at most 0.1                      2.10561e-08 met  1.74314e-09 met  1.17589e-07 met  2.82458e-10 met  1.17542e-07 met  2.82553e-10 met
 bias_enhv_no_vdd_lo          at most 0.1                      0.0351831 met    0.046589 met     0.0317712 met    0.0479421 met    0.0270572 met    0.0571269 met
 bias_enhv_vdd_lo_lost        at most 0.1                      4.02226e-09 met  8.74907e-10 met  1.67023e-08 met  1.46998e-10 met  1.6678e-08 met   1.47227e-10 met
 bias_powerdown               at most 0.5 uA                   0.0844903 met    0.289651 met     0.0688399 met    0.321147 met     0.190014 met     0.11701 met
+loadstep_undershoot_ss_hot   at most 200 mV                   not run          not run          not run          201.6783 MISSED  193.2047 met     196.0915 met
 ===========================  ===============================  ===============  ===============  ===============  ===============  ===============  ===============
 
-What misses
------------
+What missed:
 
-The load step misses at every crossing, worst at ss_hot with a 642 mV dip.
-The dip is the ring-back after the 10 to 1 mA edge: at ss_hot the pull-up
-carries vg to 2.55 V, the pass device turns off, vout falls to 0.65 V about
-250 ns after the edge and rings for another 700 ns. It is the fault of the
-load-step and light-load ringing rows that are open on the locked corners,
-only larger at 105 C with a 2.7 V input. The light-load ringing misses at every
-crossing too (0.45 to 0.61).
+* The load-step dip at ss, 2.7 V and 105 C is 206.7 mV, 6.7 mV over the
+  limit, and 201.7 mV at ss, 3.3 V and 105 C. The slow devices at 105 C give
+  the weakest replica pull-down. A 1.5 times wider pull-down brought it to
+  200.4 mV but took the 3 mA margin to 34 deg, so the case is kept as the
+  project row ``loadstep_undershoot_ss_hot`` and listed in
+  ``signoff/pending``.
+* The light-load ring ratio is 0.302 at ff, 2.7 V and 105 C against 0.3.
+  It is the same light-load offset at 105 C that sets the ff_hot figure
+  (0.294) and is listed under ``crossings`` in ``signoff/pending``.
+* The loop-gain run at 3 mA on ff_hot_low has no operating point (transient
+  fallback stopped), so the five-load margin row is not measured there.
+* rdy takes 310 ns at ss_hot and 322 ns at ss, 2.7 V, 105 C with bcs
+  passives, against 300 ns. The bias block is unchanged since the first cut.
+  The case is kept as the project row ``bias_rdy_hot`` and listed in
+  ``signoff/pending``.
 
-rdy takes 310 ns after en at ss_hot, against the 300 ns that the wake-up
-budget gives it. The row is held at ss_cold alone, where the first cut's
-sign-off run measured 134 ns, but rdy is slow when hot and at a low input
-(273 ns at ff_hot_low, 180 ns at ss_hot with 3.3 V), not when cold. The row
-should also hold at 105 C and 2.7 V.
+The wake-up at ss_hot, 1.96 us in the first cut, is now 1.50 us, inside the
+1.6 us budget, and is held by the project row ``wakeup_time_ss_hot``.
 
-The wake-up meets 2 us everywhere, but at ss_hot it takes 1.96 us, which
-leaves 2% of margin and misses the 1.6 us budget that the redesign set for
-this crossing. It is 0.24 us slower than at ss_cold, and rdy, which comes
-176 ns later than there, is probably most of the difference.
+The first run of this target, on the first cut's circuit (commit 22caa8d),
+missed the load-step dip at every crossing (246 to 642 mV, a ring-back after
+the 10 to 1 mA edge) and the light-load ring at every crossing (0.45 to
+0.61). Those faults are fixed in the released loop.
 
 Wake-up mismatch
 ----------------
@@ -117,30 +132,29 @@ signoff takes a statistic only from one value a sample, and this bench prints
 each figure once for each of its cases, so ``scripts/sample_summary.py`` gives
 the mean and sigma of each case from the samples' own output.
 
-Schematic, ss_cold, 30 samples, commit 6de28a0 (the same circuit), ``signoff sim
-crossings/patro_crossings.toml wakeup --corner ss_cold -j 2``. Every sample
-finished, and both rows were met: the slowest wake-up was 1.843 us (sample 29,
-from 0 V) and the highest overshoot 0.080% (sample 16, vin ramp). The nominal
-run of the same call gave 1.716 us.
+Schematic, ss_cold, 30 samples, the released circuit (commit 7c19b7c, run
+from commit 9fd7aff), ``make wake-mismatch JOBS=8``. Every sample finished and
+both mismatch rows were met: the slowest wake-up was 1.643 us (from 0 V) and
+the highest overshoot 0.026% (vin ramp). The nominal run of the same call
+gave 1.39 us.
 
-=========  =============  ========  =======  ======  ========
-Case       Figure         Mean      Sigma    Least   Greatest
-=========  =============  ========  =======  ======  ========
-wake_zero  wake_us        1.717     0.083    1.58    1.843
-wake_zero  overshoot_pct  0.004157  0.00265  0.0005  0.0104
-wake_half  wake_us        1.667     0.083    1.537   1.804
-wake_half  overshoot_pct  0.00341   0.00236  0.0003  0.0084
-wake_ramp  overshoot_pct  0.06558   0.00687  0.0514  0.0802
-wake_zero  vout_v         1.199     0.003    1.192   1.206
-=========  =============  ========  =======  ======  ========
+=========  =============  =======  =======  =======  ======  ========
+Case       Figure         Samples  Mean     Sigma    Least   Greatest
+=========  =============  =======  =======  =======  ======  ========
+wake_zero  vout_v         30       1.2      0.00182  1.198   1.205
+wake_zero  wake_us        30       1.399    0.115    1.175   1.643
+wake_zero  overshoot_pct  30       0.00176  0.00101  0       0.0034
+wake_half  vout_v         30       1.2      0.00182  1.198   1.205
+wake_half  wake_us        30       1.377    0.114    1.159   1.629
+wake_half  overshoot_pct  30       0.00189  0.00088  0.0001  0.0034
+wake_ramp  vout_v         30       1.2      0.00182  1.198   1.205
+wake_ramp  overshoot_pct  30       0.01831  0.00443  0.0057  0.0264
+=========  =============  =======  =======  =======  ======  ========
 
-The mean plus three sigma of the wake-up from 0 V is 1.97 us, so mismatch
-alone takes most of the margin at ss_cold. The specification holds the
-wake-up at every corner rather than as a statistic, so this is a warning for
-the redesign and not a miss.
+The mean plus three sigma of the wake-up from 0 V is 1.74 us. The spread
+(sigma 0.115 us) is larger than in the first cut (0.083 us), but the mean is
+0.32 us lower.
 
-This run was made with four more rows that asked signoff for the mean, sigma
-and mean plus three sigma. They were not measured, for the reason above, so
-the run and ``make wake-mismatch`` as it was then both failed. Those rows have
-been removed and the summary script added since, and the target has not been
-rerun.
+The first run of this target, on the first cut's circuit (commit 6de28a0),
+gave a mean of 1.717 us, a sigma of 0.083 us and a slowest sample of
+1.843 us, with every sample finished.

@@ -8,9 +8,11 @@ a PMOS input pair, current-replicating branches at 1/5 scale into adaptive
 loads held at the edge of triode and saturation, and a push-pull second stage,
 so the pass gate is driven hard in both directions. Every device is sg13_hv.
 
-This is a first cut. Every block is in transistors and the whole regulator
-works at every corner, but the core is not drawn yet, there is no Verilog-A
-model, and four rows are still open (listed below and in `signoff/pending`).
+The whole regulator is in transistors and meets every row of the
+specification that the schematic can hold, at the three sign-off corners. The
+core is not drawn yet and there is no Verilog-A model, so the rows that judge
+the extracted core and the model are still open, together with a few project
+rows (listed below and in `signoff/pending`).
 
 ## Block diagram
 
@@ -48,49 +50,75 @@ drawn. The divider and the comparator stay schematics.
 ## Results
 
 From `signoff run signoff/patro.toml` on the schematic (every block in
-transistors, leaf cells with estimated wire loads), the run of this commit's
-`make check`. The worst value over the corners tt, ss_cold and ff_hot is given.
-No figure comes from an extracted layout or a model yet.
+transistors, leaf cells with estimated wire loads) at commit 7c19b7c, the last
+circuit change. The worst value over the corners tt, ss_cold and ff_hot is
+given. No figure comes from an extracted layout or a model yet.
 
 | Row | Limit | Worst (schematic) | Where | Status |
 | --- | --- | --- | --- | --- |
-| Settled output after wake-up, 1 mA | 1.164 to 1.236 V | 1.2018 V | ff_hot | met |
-| Wake-up, enable to 2% of final, 1 mA | 2 us or less | 1.72 us | ss_cold | met |
-| Wake-up overshoot | 5% or less | 0.09% | ff_hot | met |
-| Load step 1 to 10 mA, undershoot | 200 mV or less | 320 mV | ff_hot | open |
-| Load step 10 to 1 mA, overshoot | 200 mV or less | 230 mV | ff_hot | open |
-| Phase margin at 0.1 and 10 mA | 45 deg or more | 49.2 deg | ff_hot, 10 mA | met |
-| Bias start-up from a zero state | 1 us or less | 0 us | all | met |
-| Output accuracy over 0.1 to 10 mA, mean plus 3 sigma of 30 samples | 1.236 V or less | 1.2137 V | tt, 105 C, 3.3 V | met |
-| Output accuracy over 0.1 to 10 mA, mean minus 3 sigma of 30 samples | 1.164 V or more | 1.1877 V | tt, 105 C, 2.7 V | met |
-| Supply rejection at 100 kHz, 10 mA | 25 dB or more | 50.3 dB | ss_cold | met |
-| Quiescent current at 0.1 mA | 120 uA or less | 93.1 uA | tt | met |
-| Power-down input current | 5 uA or less | 0.22 uA | ff_hot | met |
+| Settled output after wake-up, 1 mA | 1.164 to 1.236 V | 1.2031 V | ff_hot | met |
+| Wake-up, enable to 2% of final, 1 mA | 2 us or less | 1.39 us | ss_cold | met |
+| Wake-up overshoot | 5% or less | 0.17% | ff_hot | met |
+| Load step 1 to 10 mA and back, largest dip after either edge | 200 mV or less | 184 mV | ff_hot | met |
+| Load step 1 to 10 mA and back, largest rise after either edge | 200 mV or less | 114 mV | ff_hot | met |
+| Phase margin at 0.1 and 10 mA | 45 deg or more | 63.8 deg | ff_hot, 10 mA | met |
+| Bias start-up from a zero state | 1 us or less | 0.19 us | ss_cold | met |
+| Output accuracy over 0.1 to 10 mA, mean plus 3 sigma of 30 samples | 1.236 V or less | 1.2229 V | tt, 105 C, 3.3 V | met |
+| Output accuracy over 0.1 to 10 mA, mean minus 3 sigma of 30 samples | 1.164 V or more | 1.1948 V | tt, -40 C, 2.7 V | met |
+| Supply rejection at 100 kHz, 10 mA | 25 dB or more | 63.9 dB | ss_cold | met |
+| Quiescent current at 0.1 mA | 120 uA or less | 38.0 uA | tt | met |
+| Power-down input current | 5 uA or less | 0.26 uA | ff_hot | met |
 | Power-good rising threshold | 92 to 94% | 93.12% | ff_hot | met |
-| Power-good hysteresis | 1.5 to 2.5% | 2.15% | ss_cold | met |
+| Power-good hysteresis | 1.5 to 2.5% | 2.17% | ss_cold | met |
 | Model against transistors, undershoot | 25 mV or less | no model yet | | open |
-| Light-load ringing, 0.1 to 0.2 mA (project row) | 0.3 or less | 0.64 | ff_hot | open |
+
+Rows of the project's own, same run:
+
+| Row | Limit | Worst (schematic) | Where | Status |
+| --- | --- | --- | --- | --- |
+| Phase margin at 0.1, 0.3, 1, 3 and 10 mA | 45 deg or more | 50.3 deg | ff_hot, 3 mA | met |
+| Light-load ringing, 0.1 to 0.2 mA | 0.3 or less | 0.294 | ff_hot | met |
+| Wake-up after 0.2, 1, 5 and 20 us off | 2 us or less | 1.52 us | ss_cold, 0.2 us off | met |
+| Overshoot after 0.2, 1, 5 and 20 us off | 5% or less | 0.004% | tt | met |
+| Power-good rising threshold, 30 samples, 3 sigma | 92 to 94% | 92.67 to 93.43% | tt | met |
+| Power-good hysteresis, 30 samples, 3 sigma | 1.5 to 2.5% | 2.12 to 2.20% | tt | met |
+| gmf/gm1 at 0.1, 1 and 10 mA | 0.7 to 1.4 | 1.40 to 2.01 (tt), 1.56 to 1.88 (ss_cold), no value on ff_hot | | open |
+| Loop-open sweep, one operating point | 1 mV or less | 0.37 mV (tt), no operating point on ss_cold | | open |
 
 The stretch rows are printed and gate nothing: the gate slew ratio is met
-(1.38 at worst, limit 1.5) and the 120 mV undershoot is missed. The project's
-own rows on the review cases (loop-open sweep, pgood during the vin ramp and
-without vin, output in power-down, the level shifter at both supply ends, the
-bias block alone) are all met. `build/signoff/patro/spec/table.md` of a run
-has every figure.
+(1.38 at worst, limit 1.5) and the 120 mV undershoot is missed (184 mV). The
+other project rows (pgood during the vin ramp and without vin, output in
+power-down, the level shifter at both supply ends, the bias block alone) are
+all met. `build/signoff/patro/spec/table.md` of a run has every figure.
+
+The gmf row is the one that says whether the technique's zero cancellation
+(gmf = gm1) is in the circuit. The released amplifier keeps gmf at 1.4 to 2
+times gm1, because every version with gmf near gm1 missed the ff_hot load
+step (the design notes and `doc/attempts/` give the three attempts). The
+phase margins above are measured on the circuit as it is, so the loop is
+stable with the doublet that this leaves. On ff_hot and ss_cold the operating
+points of the loopgain and psrr benches converge only through ngspice's
+transient fallback, which sign-off prints as a note.
 
 The accuracy rows run 30 fixed-seed mismatch samples at each of -40 and 105 C
-and 2.7 and 3.3 V on the typical process. The output needs several
-microseconds to close its last few millivolts at 0.1 mA after a wake-up, which
-the accuracy bench waits for (see the design notes).
+and 2.7 and 3.3 V on the typical process. At 105 C the output sits up to
+11 mV high at 0.1 mA (nominal sample), the largest systematic error of the
+regulator (design notes, light-load ring on ff_hot).
 
 ![Wake-up at tt](doc/plots/wakeup.png)
 
 ![Load step at tt](doc/plots/loadstep.png)
 
-Both plots are from the tt runs of the same sign-off, schematic. The load
-step shows a weakness that no row holds: after the 10 to 1 mA edge the output
-rings down to about 0.87 V before it settles. It is open together with the
-load-step and ringing rows.
+Both plots are from `make sim` at tt on the schematic, at the same circuit.
+
+The crossings of the specification's ranges that CI does not run (ss at
+105 C, ff at -40 C, ff at 2.7 V, ss at 3.3 V, passives against devices) and a
+30-sample wake-up run on ss_cold are recorded in `doc/crossings.rst`. Three
+cases miss there and stay open: the load-step dip at ss, 2.7 V and 105 C
+(206.7 mV against 200 mV), rdy at 310 ns against 300 ns at the same
+crossing, and the light-load ring at ff, 2.7 V and 105 C (0.302 against
+0.3). The wake-up at ss, 2.7 V and 105 C takes 1.50 us, and the slowest of 30
+mismatch samples on ss_cold 1.64 us.
 
 ## Using it
 
@@ -104,6 +132,9 @@ Run the main job (wake-up and load step at tt, figures printed, plots in
 
     python3 -m pip install -r requirements.txt && make sim
 
+`make sim` runs both benches and writes the plots even when a row is missed,
+and only then returns a missed row or a failed run in its exit status.
+
 Run the tests and the whole sign-off (what CI runs):
 
     python3 -m pip install -r requirements.txt && make check
@@ -114,6 +145,12 @@ committed schematics are what their generators write, runs pytest, runs
 `signoff/pending`. Only a sign-off whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
+Two longer runs stay outside CI and have their results recorded in
+`doc/crossings.rst`: `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges, and `make wake-mismatch` runs the
+wake-up with 30 mismatch samples on ss_cold. Both take `JOBS=N` for the
+number of cores.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -123,8 +160,9 @@ off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 | `benches/` | ngspice decks, one per bench of the sign-off configuration |
 | `scripts/` | Measurements that the benches' post steps run, and plots |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `crossings/` | Configuration of the crossings run, outside CI |
 | `tests/` | pytest tests, their inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table, design notes, crossings results, attempt records of open rows, plots |
 
 The leaf cells are netlisted into `build/xschem/`, and every run writes below
 `build/`.
