@@ -25,25 +25,32 @@ Ii 0 fbd dc 0 ac 0
 .control
 op
 print v(vout) v(rdy) v(en_hv)
+let vout_op = v(vout)
 
-* voltage injection
-ac dec 50 1 1g
-let va1 = v(fbd)
-let ii1 = i(Vi)
+* A latched or dead output has no loop to measure, so only a regulating one counts.
+if vout_op > 1.1 and vout_op < 1.3
 
-* current injection
-alter Vi acmag=0
-alter Ii acmag=1
-ac dec 50 1 1g
-let va2 = v(fbd)
-let ii2 = i(Vi)
+  * voltage injection
+  ac dec 50 1 1g
+  let va1 = v(fbd)
+  let ii1 = i(Vi)
 
-let loop = -1/(1-1/(2*(ac1.ii1*va2-ac1.va1*ii2)+ac1.va1+ii2))
-let tr = real(loop)
-let ti = imag(loop)
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata loopgain.dat tr ti
+  * current injection
+  alter Vi acmag=0
+  alter Ii acmag=1
+  ac dec 50 1 1g
+  let va2 = v(fbd)
+  let ii2 = i(Vi)
+
+  let loop = -1/(1-1/(2*(ac1.ii1*va2-ac1.va1*ii2)+ac1.va1+ii2))
+  let tr = real(loop)
+  let ti = imag(loop)
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=7
+  wrdata loopgain.dat tr ti
+else
+  echo "loopgain: vout is not regulating at the operating point"
+end
 .endc
 .end

@@ -246,6 +246,13 @@ Supply rejection of a dead regulator
   Fix: the bench measures only when vout is between 1.1 and 1.3 V at the
   operating point.
 
+Loop gain of a dead regulator
+  The loopgain bench measured whatever operating point it found, and in
+  seven of its fifteen runs that point comes from ngspice's transient
+  fallback. Fix: like psrr, it measures only when vout is between 1.1 and
+  1.3 V at the operating point, and otherwise writes no data, so the post
+  fails.
+
 Planted fault no longer failing main_typical
   With the inputs swapped the output now decays towards 0 V instead of
   settling at a wrong level, so the wakeup post finds no wake-up time and
@@ -328,7 +335,8 @@ Mismatch samples stopping at the rising threshold (D5, open)
   through it seeds 1 to 200 stopped once before and once after. With the
   final circuit, sample 27 of the sign-off set stops at 1178.4 us. Holding
   the step to 0.1 us did not cure it either (sample 4 stopped), so the
-  bench keeps its 1 us step.
+  bench keeps its 1 us step. After the loop redesign all 30 samples of the
+  sign-off run finish, which says more about the seeds than about a cure.
 
 pg pushed below vref at the tap switch-over
   With a 5 ns time step, sel and selb moved about 10 fC of gate charge

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and a second time later by reading the plan
-against the specification. The table keeps each failing case, how bad it is,
+specification and the plan, a second time later by reading the plan
+against the specification, and a third time on the landed first cut. The table keeps each failing case, how bad it is,
 what the design does about it and which run covers it. Rows and benches are
 those of ``signoff/patro.toml``. Where a case is still open it is also on
 ``signoff/pending``.

@@ -96,9 +96,10 @@ The gmf row is the one that says whether the technique's zero cancellation
 times gm1, because every version with gmf near gm1 missed the ff_hot load
 step (the design notes and `doc/attempts/` give the three attempts). The
 phase margins above are measured on the circuit as it is, so the loop is
-stable with the doublet that this leaves. On ff_hot and ss_cold the operating
-points of the loopgain and psrr benches converge only through ngspice's
-transient fallback, which sign-off prints as a note.
+stable with the doublet that this leaves. In seven of the fifteen loopgain
+runs (on every corner) and in the tt psrr run the operating point converges
+only through ngspice's transient fallback, which sign-off prints as a note.
+Both benches measure only when vout regulates at the operating point.
 
 The accuracy rows run 30 fixed-seed mismatch samples at each of -40 and 105 C
 and 2.7 and 3.3 V on the typical process. At 105 C the output sits up to
