@@ -51,7 +51,8 @@ drawn. The divider and the comparator stay schematics.
 
 From `signoff run signoff/patro.toml` on the schematic (every block in
 transistors, leaf cells with estimated wire loads) at commit 7c19b7c, the last
-circuit change. The worst value over the corners tt, ss_cold and ff_hot is
+circuit change. The clean-clone CI run of commit 07465de (`.ci/run`, 666 s on
+8 cores) gave the same figures. The worst value over the corners tt, ss_cold and ff_hot is
 given. No figure comes from an extracted layout or a model yet.
 
 | Row | Limit | Worst (schematic) | Where | Status |
