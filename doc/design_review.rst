@@ -180,7 +180,8 @@ and are not built yet.
      - tt, 1 to 10 mA: a 0.68 V gate swing and vg following vout through Cf
        gave 312 mV of dip (409 mV at ss, 2.7 V, 105 C).
      - fatal
-     - Pass device four times wider (1380 um, swing 0.33 to 0.39 V), a
+     - Pass device four times wider (1380 um, swing 0.33 to 0.39 V over
+       the corners in the loadstep runs of the CI sign-off, schematic), a
        2 pF capacitor across the divider's upper half, and a stage 1 with
        about 25 uA of tail at 1 mA and four times wider replica pull-downs.
      - ``loadstep`` at every corner and at the crossings
