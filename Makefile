@@ -21,26 +21,24 @@ CROSSING_BENCHES := bias wakeup loadstep loopgain pgood
 
 all: build
 
-# Leaf cells: generator -> xschem schematic -> netlist
+# Leaf cells: drawn xschem schematics, except the divider string, which
+# xschem/patro_fbdiv.py types out
 schematics:
-	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py || exit 1; done
+	$(PYTHON) xschem/patro_fbdiv.py
 
 build: $(NETLISTS)
-
-xschem/%.sch xschem/%.sym: xschem/%.py xschem/schgen.py
-	$(PYTHON) $<
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# The committed schematics must be what their generators write.
+# The committed divider schematic must be what its script writes.
 check-schematics:
-	@rm -rf build/regen && mkdir -p build/regen && cp xschem/*.py build/regen/
-	for cell in $(CELLS); do $(PYTHON) build/regen/$$cell.py || exit 1; \
-		cmp -s build/regen/$$cell.sch xschem/$$cell.sch && cmp -s build/regen/$$cell.sym xschem/$$cell.sym \
-		|| { echo "xschem/$$cell.sch or .sym differs from what xschem/$$cell.py writes"; exit 1; }; done
+	@rm -rf build/regen && mkdir -p build/regen && cp xschem/patro_fbdiv.py build/regen/
+	$(PYTHON) build/regen/patro_fbdiv.py
+	cmp -s build/regen/patro_fbdiv.sch xschem/patro_fbdiv.sch && cmp -s build/regen/patro_fbdiv.sym xschem/patro_fbdiv.sym \
+		|| { echo "xschem/patro_fbdiv.sch or .sym differs from what xschem/patro_fbdiv.py writes"; exit 1; }
 
 # Main job: wake-up and load step at tt, figures printed, plots in build/plots.
 # signoff sim exits 1 for a missed row as for a failed run, so both benches and

@@ -157,7 +157,7 @@ number of cores.
 
 | Folder | Contents |
 | --- | --- |
-| `xschem/` | Leaf cells. Each `CELL.py` writes `CELL.sch` and `CELL.sym` through `schgen.py`; the schematics are generated, so edit the Python |
+| `xschem/` | Leaf cells. patro_bias, patro_ea, patro_pass and patro_pgood are drawn schematics; the divider's 80-unit string is regular, so `patro_fbdiv.py` types out `patro_fbdiv.sch` and `.sym` (generated, edit the script) |
 | `spice/` | Hand-written levels above the leaf cells: `patro_core.spice`, `patro.spice` |
 | `benches/` | ngspice decks, one per bench of the sign-off configuration |
 | `scripts/` | Measurements that the benches' post steps run, and plots |
