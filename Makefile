@@ -2,12 +2,17 @@
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 
 CELLS := patro_bias patro_ea patro_pass patro_fbdiv patro_pgood
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORE_LEAVES := patro_bias patro_ea patro_pass
+CORE_SCHEMATIC := build/core/patro_core.spice
+CORE_GDS := build/layout/patro_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIM := build/sim
 JOBS ?= 2
@@ -17,7 +22,7 @@ CROSSING_CONFIG := crossings/patro_crossings.toml
 CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_high ff_hot_wcs ss_cold_bcs
 CROSSING_BENCHES := bias wakeup loadstep loopgain pgood
 
-.PHONY: all build schematics check-schematics sim test check crossings wake-mismatch clean
+.PHONY: all build layout layout-plot schematics check-schematics sim test check crossings wake-mismatch clean
 
 all: build
 
@@ -26,7 +31,25 @@ all: build
 schematics:
 	$(PYTHON) xschem/patro_fbdiv.py
 
-build: $(NETLISTS)
+build: $(NETLISTS) $(CORE_SCHEMATIC) $(CORE_GDS)
+
+# The core's schematic for LVS and for the schematic runs: its three leaves and the level above
+$(CORE_SCHEMATIC): $(CORE_LEAVES:%=build/xschem/%.spice) spice/patro_core.spice
+	@mkdir -p build/core
+	cat $^ > $@
+
+# The drawn core, from the one Magic script
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/patro_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/patro_core.tcl > magic.log 2>&1 \
+		|| { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -n 20 build/layout/magic.log; exit 1; }
+
+# Plot of the drawn core for the docs, from the GDS
+layout-plot: $(CORE_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(CORE_GDS) doc/plots/layout.png
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem

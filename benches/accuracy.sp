@@ -1,5 +1,4 @@
 PATRO output accuracy at 0.1, 1 and 10 mA, one mismatch sample a run
-.include $ROOT/spice/patro_core.spice
 .include $ROOT/spice/patro.spice
 
 Vsup sup 0 {vdd}

@@ -1,5 +1,4 @@
 PATRO enable cycle at 1 mA, 200 pF: on, off for {toff}, on again
-.include $ROOT/spice/patro_core.spice
 .include $ROOT/spice/patro.spice
 
 * en rises at 50 ns, falls at ton, and rises again toff later

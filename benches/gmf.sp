@@ -5,7 +5,6 @@ PATRO gm1 and gmf of the error amplifier at its closed-loop operating point
 * node. gm1 is the current into V1, gmf the
 * current into vg from the replica branches, both for 1 V of differential input
 * (fb up 0.5 V, vref down 0.5 V).
-.include $ROOT/spice/patro_core.spice
 
 .param iload=1m
 
@@ -19,7 +18,11 @@ Ren enp en 1k
 
 Bload vout 0 I = {iload}*tanh(max(v(vout), 0)/0.1)
 
-Xcore vin 0 vout vref fbc vdd_lo en en_hv enb_hv rdy icmp patro_core
+* The core is built from its leaves here, as spice/patro_core.spice builds it, so this
+* block bench runs the amplifier's schematic and reaches its nodes by name.
+Xbias vin 0 vdd_lo en en_hv enb_hv rdy pbias icmp patro_bias
+Xea vin 0 vref fbc vg vout pbias en_hv enb_hv rdy patro_ea
+Xpass vin vg vout patro_pass
 Xdiv vout 0 fbd pg sel en_hv patro_fbdiv
 Xpg vin 0 vdd_lo en pg vref icmp en_hv enb_hv rdy sel pgood patro_pgood
 
@@ -28,14 +31,14 @@ Vi fbc fbd dc 0 ac 0.5
 
 * V1 and vg held by 1 F to ground: open at DC, so the operating point is the free
 * one, and about 1.6 mOhm at 100 Hz
-Vhold1 xcore.xea.v1 hold1 dc 0
+Vhold1 xea.v1 hold1 dc 0
 Chold1 hold1 0 1
-Vholdg xcore.vg holdg dc 0
+Vholdg vg holdg dc 0
 Choldg holdg 0 1
 
 * The operating point has other solutions (output at 0 V or at vin), so it starts
 * from a regulating guess.
-.nodeset v(vout)=1.2 v(fbd)=0.6 v(fbc)=0.6
+.nodeset v(vout)=1.2 v(fbd)=0.6 v(fbc)=0.6 v(vg)=2.3
 
 .control
 set wr_singlescale

@@ -1,5 +1,4 @@
 PATRO quiescent current: input minus load current at 0.1 mA
-.include $ROOT/spice/patro_core.spice
 .include $ROOT/spice/patro.spice
 
 Vsup sup 0 {vdd}

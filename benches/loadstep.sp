@@ -1,5 +1,4 @@
 PATRO load steps, 1 to 10 mA and back, and 0.1 to 0.2 mA, 100 ns edges, 200 pF
-.include $ROOT/spice/patro_core.spice
 .include $ROOT/spice/patro.spice
 
 * load levels in mA: i1 before the step, i2 after it

@@ -1,7 +1,10 @@
 PATRO loop gain at fb by Tian's method, load {iload}
 * The loop is broken between the divider's fb tap and the core's fb input, so the
-* regulator is built here from its parts as spice/patro.spice builds it.
-.include $ROOT/spice/patro_core.spice
+* regulator is built here from its parts as spice/patro.spice builds it. The divider
+* and comparator netlists are included for the core's own configuration, which lists
+* only the core.
+.include $ROOT/build/xschem/patro_fbdiv.spice
+.include $ROOT/build/xschem/patro_pgood.spice
 
 Vsup sup 0 {vdd}
 Rsup sup vin 1

@@ -1,7 +1,6 @@
 PATRO loop-open DC sweep of fb, up and down, 10 mA at the pass device
 * vout is held at 1.2 V so the pass and sense devices follow vg. One operating
 * point of vg means both sweeps switch at the same fb.
-.include $ROOT/spice/patro_core.spice
 
 Vsup sup 0 {vdd}
 Rsup sup vin 1

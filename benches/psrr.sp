@@ -1,5 +1,4 @@
 PATRO supply rejection at 100 kHz, 10 mA
-.include $ROOT/spice/patro_core.spice
 .include $ROOT/spice/patro.spice
 
 Vsup sup 0 dc {vdd} ac 1

@@ -1,6 +1,5 @@
 PATRO power-down: input current, and the output with the lane's load off
 * vout starts at 1.2 V with en low and no load, as after a running period.
-.include $ROOT/spice/patro_core.spice
 .include $ROOT/spice/patro.spice
 
 Vsup sup 0 {vdd}

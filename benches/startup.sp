@@ -2,7 +2,6 @@ PATRO start-up from a zero state: vin ramps in 1 us with vdd_lo and en present
 * vdd_lo and en come up first, in 50 ns, and vin ramps from 100 ns to 1.1 us.
 * Built from its parts as spice/patro.spice builds it, with a 0 V source in the
 * icmp line to read a copy of the bias current.
-.include $ROOT/spice/patro_core.spice
 
 .param vtop={vdd}
 

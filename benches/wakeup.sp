@@ -1,7 +1,6 @@
 PATRO wake-up from power-down at 1 mA, 200 pF
 * Three cases: en rises with vout at 0 V, en rises with vout left at 0.6 V,
 * and en held high while vin ramps up in 10 us.
-.include $ROOT/spice/patro_core.spice
 .include $ROOT/spice/patro.spice
 
 .param v0=0 vstart={vdd} tramp=1n ten=50n

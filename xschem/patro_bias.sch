@@ -18,7 +18,7 @@ C {opin.sym} -200 -360 0 0 {name=p7 lab=pbias}
 C {opin.sym} -200 -320 0 0 {name=p8 lab=icmp}
 
 T {beta multiplier, 2.5 uA a branch} -20 -900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -620 0 0 {name=MPA l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -620 0 0 {name=MPA l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 -700 20 -650 {}
 C {lab_pin.sym} 20 -620 0 1 {name=l1 lab=vin}
 N -20 -620 -20 -560 {lab=pbias}
@@ -30,7 +30,7 @@ N 20 -560 140 -560 {lab=pbias}
 N 140 -560 140 -620 {lab=pbias}
 N 140 -620 180 -620 {lab=pbias}
 C {lab_pin.sym} 20 -420 0 0 {name=l2 lab=pbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -620 0 0 {name=MPB l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -620 0 0 {name=MPB l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 220 -700 220 -650 {}
 C {lab_pin.sym} 220 -620 0 1 {name=l3 lab=vin}
 T {1:1 with MPA, 2.5 uA into MNB} 230 -610 0 0 0.12 0.12 {}
@@ -304,7 +304,7 @@ N 4540 -540 4540 -620 {lab=rdy_n}
 N 4540 -620 4580 -620 {lab=rdy_n}
 N 4540 -540 4540 -300 {lab=rdy_n}
 N 4540 -300 4580 -300 {lab=rdy_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -620 0 0 {name=MPR4 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -620 0 0 {name=MPR4 l=0.5u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 4620 -700 4620 -650 {}
 C {lab_pin.sym} 4620 -620 0 1 {name=l86 lab=vin}
 T {rdy driver, rdy
@@ -341,7 +341,7 @@ T {stronger latch side,
 powers up disabled} 5130 -610 0 0 0.12 0.12 {}
 N 5120 -590 5120 -330 {lab=latch_a}
 C {lab_pin.sym} 5120 -440 0 0 {name=l97 lab=latch_a}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -300 0 0 {name=MNLA l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -300 0 0 {name=MNLA l=0.6u w=10u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5080 -300 0 0 {name=l98 lab=en}
 C {lab_pin.sym} 5120 -300 0 1 {name=l99 lab=vss}
 T {33x MPLA in W/L,
@@ -354,7 +354,7 @@ C {lab_pin.sym} 5320 -620 0 1 {name=l101 lab=vin}
 T {weak side, half of MPLA} 5330 -610 0 0 0.12 0.12 {}
 N 5320 -590 5320 -330 {lab=latch_b}
 C {lab_pin.sym} 5320 -440 0 0 {name=l102 lab=latch_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -300 0 0 {name=MNLB l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -300 0 0 {name=MNLB l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5280 -300 0 0 {name=l103 lab=enb_lo}
 C {lab_pin.sym} 5320 -300 0 1 {name=l104 lab=vss}
 T {40x MPLB in W/L} 5330 -280 0 0 0.12 0.12 {}
@@ -436,14 +436,14 @@ C {lab_pin.sym} 6520 -300 0 1 {name=l126 lab=vss}
 N 6520 -270 6520 700 {}
 
 T {en_hv = NOR(latch_a, lo_bad), enb_hv = NAND(latch_b, lo_ok)} 6660 -800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -620 0 0 {name=MPE1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -620 0 0 {name=MPE1 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 6720 -700 6720 -650 {}
 C {lab_pin.sym} 6680 -620 0 0 {name=l127 lab=lo_bad}
 C {lab_pin.sym} 6720 -620 0 1 {name=l128 lab=vin}
 T {series pair, en_hv
 drives every block} 6730 -610 0 0 0.12 0.12 {}
 N 6720 -590 6720 -550 {lab=en_mid}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -520 0 0 {name=MPE2 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6700 -520 0 0 {name=MPE2 l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6680 -520 0 0 {name=l129 lab=latch_a}
 C {lab_pin.sym} 6720 -520 0 1 {name=l130 lab=vin}
 N 6720 -490 6720 -400 {lab=en_hv}

@@ -34,12 +34,12 @@ C {sg13g2_pr/rppd.sym} 240 -540 0 0 {name=RS w=1e-6 l=3.6e-6 model=rppd body=vss
 N 240 -600 240 -570 {}
 T {1 kOhm, tail about 25 uA at 1 mA} 250 -560 0 0 0.12 0.12 {}
 N 240 -510 240 -490 {lab=ms}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -460 0 0 {name=MS l=0.5u w=55.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -460 0 0 {name=MS l=0.5u w=55.2u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -460 0 0 {name=l3 lab=vg}
 C {lab_pin.sym} 240 -460 0 1 {name=l4 lab=vin}
 T {sense, 1/25 of the pass, in its array} 250 -480 0 0 0.12 0.12 {}
 N 240 -430 240 -410 {lab=sd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -380 0 0 {name=MSC l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -380 0 0 {name=MSC l=2u w=24u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -380 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} 240 -380 0 1 {name=l6 lab=vin}
 T {caps the sense near 60 uA,
@@ -54,18 +54,18 @@ N 20 -250 240 -250 {lab=tail}
 N 240 -250 480 -250 {lab=tail}
 
 T {input pair, inn = fb on the diode side} 420 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 -220 0 0 {name=M1 l=2u w=96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 -220 0 0 {name=M1 l=2u w=96u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -220 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 480 -220 0 1 {name=l10 lab=tail}
 T {weak inversion up to the
 tail ceiling, gm1 follows the load} 490 -240 0 0 0.12 0.12 {}
 N 480 -250 680 -250 {lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -220 0 0 {name=M2 l=2u w=96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -220 0 0 {name=M2 l=2u w=96u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -220 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 680 -220 0 1 {name=l12 lab=tail}
 T {matches M1} 690 -240 0 0 0.12 0.12 {}
 N 680 -250 880 -250 {lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 860 -220 0 0 {name=M2B l=2u w=96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -220 0 0 {name=M2B l=2u w=96u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -220 0 0 {name=l13 lab=ramp}
 C {lab_pin.sym} 880 -220 0 1 {name=l14 lab=tail}
 T {soft start, the lower
@@ -73,7 +73,7 @@ of vref and ramp leads} 890 -240 0 0 0.12 0.12 {}
 N 680 -190 880 -190 {lab=n1}
 C {lab_pin.sym} 880 -190 0 1 {name=l15 lab=n1}
 N 480 -190 480 -90 {lab=d3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 -60 0 0 {name=M3 l=6u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -60 0 0 {name=M3 l=6u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 440 -60 440 -130 {lab=d3}
 N 440 -130 480 -130 {lab=d3}
 C {lab_pin.sym} 480 -60 0 1 {name=l16 lab=vss}
@@ -84,25 +84,25 @@ N 480 -130 600 -130 {lab=d3}
 N 600 -130 600 -60 {lab=d3}
 N 600 -60 640 -60 {lab=d3}
 N 680 -190 680 -90 {lab=n1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 -60 0 0 {name=M4 l=6u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 -60 0 0 {name=M4 l=6u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -60 0 1 {name=l17 lab=vss}
 T {matches M3} 690 -40 0 0 0.12 0.12 {}
 N 680 -30 680 600 {}
 
 T {current-replicating branch and adaptive load} 1020 -320 0 0 0.25 0.25 {}
 N 880 -250 1080 -250 {lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -220 0 0 {name=M1R l=2u w=19.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -220 0 0 {name=M1R l=2u w=19.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -220 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 1080 -220 0 1 {name=l19 lab=tail}
 T {1/5 copy of M1} 1090 -240 0 0 0.12 0.12 {}
 N 1080 -190 1080 -90 {lab=x}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -60 0 0 {name=MXD l=0.6u w=28.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -60 0 0 {name=MXD l=0.6u w=28.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1040 -60 1040 -130 {lab=x}
 N 1040 -130 1080 -130 {lab=x}
 C {lab_pin.sym} 1080 -60 0 1 {name=l20 lab=vss}
 T {MON at half of this} 1090 -40 0 0 0.12 0.12 {}
 N 1080 -30 1080 70 {lab=sr}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 100 0 0 {name=MR l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 100 0 0 {name=MR l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 100 0 0 {name=l21 lab=vbr}
 C {lab_pin.sym} 1080 100 0 1 {name=l22 lab=vss}
 T {saturates near 2x the
@@ -111,31 +111,31 @@ N 1080 130 1080 600 {}
 N 1080 -130 1200 -130 {lab=x}
 N 1200 -130 1200 100 {lab=x}
 N 1200 100 1240 100 {lab=x}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=MON l=0.6u w=14.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=MON l=0.6u w=14.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 1 {name=l23 lab=vg}
 C {lab_pin.sym} 1280 100 0 1 {name=l24 lab=vss}
 T {pull-down, wide
 for a fast gate edge} 1290 120 0 0 0.12 0.12 {}
 N 1280 130 1280 600 {}
 N 1080 -250 1480 -250 {lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -220 0 0 {name=M2R l=2u w=19.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -220 0 0 {name=M2R l=2u w=19.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 -220 0 0 {name=l25 lab=inp}
 C {lab_pin.sym} 1480 -220 0 1 {name=l26 lab=tail}
 T {1/5 copy of M2} 1490 -240 0 0 0.12 0.12 {}
 N 1480 -250 1680 -250 {lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -220 0 0 {name=M2RB l=2u w=19.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -220 0 0 {name=M2RB l=2u w=19.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -220 0 0 {name=l27 lab=ramp}
 C {lab_pin.sym} 1680 -220 0 1 {name=l28 lab=tail}
 T {soft-start copy of M2R} 1690 -240 0 0 0.12 0.12 {}
 N 1480 -190 1680 -190 {lab=xu}
 N 1480 -190 1480 -90 {lab=xu}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -60 0 0 {name=MXU l=0.6u w=28.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -60 0 0 {name=MXU l=0.6u w=28.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1440 -60 1440 -130 {lab=xu}
 N 1440 -130 1480 -130 {lab=xu}
 C {lab_pin.sym} 1480 -60 0 1 {name=l29 lab=vss}
 T {same as MXD} 1490 -40 0 0 0.12 0.12 {}
 N 1480 -30 1480 70 {lab=su}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 100 0 0 {name=MRU l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 100 0 0 {name=MRU l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 100 0 0 {name=l30 lab=vbr}
 C {lab_pin.sym} 1480 100 0 1 {name=l31 lab=vss}
 T {same as MR} 1490 120 0 0 0.12 0.12 {}
@@ -143,7 +143,7 @@ N 1480 130 1480 600 {}
 N 1480 -130 1600 -130 {lab=xu}
 N 1600 -130 1600 100 {lab=xu}
 N 1600 100 1640 100 {lab=xu}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 100 0 0 {name=MUN l=0.6u w=14.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 100 0 0 {name=MUN l=0.6u w=14.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 70 0 1 {name=l32 lab=pu}
 C {lab_pin.sym} 1680 100 0 1 {name=l33 lab=vss}
 T {same device as MON, so up
@@ -162,7 +162,7 @@ C {sg13g2_pr/rppd.sym} 2080 -540 0 0 {name=RBS w=1e-6 l=7.2e-6 model=rppd body=v
 N 2080 -600 2080 -570 {}
 T {2 kOhm, twice RS} 2090 -560 0 0 0.12 0.12 {}
 N 2080 -510 2080 -490 {lab=mbs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2060 -460 0 0 {name=MBS l=0.5u w=27.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 -460 0 0 {name=MBS l=0.5u w=27.6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 -460 0 0 {name=l36 lab=vg}
 C {lab_pin.sym} 2080 -460 0 1 {name=l37 lab=vin}
 T {half the sense device} 2090 -480 0 0 0.12 0.12 {}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 2320 -230 0 1 {name=l44 lab=vr}
 C {lab_pin.sym} 2320 -200 0 1 {name=l45 lab=vss}
 T {balance level of V1, near 1 V} 2330 -180 0 0 0.12 0.12 {}
 N 2320 -170 2320 600 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -520 0 0 {name=M6 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -520 0 0 {name=M6 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2520 -600 2520 -550 {}
 C {lab_pin.sym} 2520 -520 0 1 {name=l46 lab=vin}
 T {wide, keeps pu high enough
@@ -211,18 +211,18 @@ N 2520 -490 2520 70 {lab=pu}
 N 2520 -440 2600 -440 {lab=pu}
 N 2600 -440 2600 -520 {lab=pu}
 N 2600 -520 2680 -520 {lab=pu}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -520 0 0 {name=M7 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -520 0 0 {name=M7 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2720 -600 2720 -550 {}
 C {lab_pin.sym} 2720 -520 0 1 {name=l47 lab=vin}
 T {1:1} 2730 -510 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2720 -490 0 1 {name=l48 lab=vg}
 N 2720 -490 2720 70 {lab=vg}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 100 0 0 {name=M5 l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 100 0 0 {name=M5 l=1u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 100 0 0 {name=l49 lab=v1}
 C {lab_pin.sym} 2520 100 0 1 {name=l50 lab=vss}
 T {weak inversion up to 10 mA, t5
 stays above M5T's saturation} 2530 120 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 100 0 0 {name=MQ l=1u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 100 0 0 {name=MQ l=1u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 100 0 0 {name=l51 lab=vr}
 C {lab_pin.sym} 2720 100 0 1 {name=l52 lab=vss}
 T {matches M5} 2730 120 0 0 0.12 0.12 {}
@@ -230,7 +230,7 @@ N 2520 130 2520 230 {lab=t5}
 N 2720 130 2720 230 {lab=t5}
 N 2520 230 2720 230 {lab=t5}
 N 2520 230 2520 270 {lab=t5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=M5T l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=M5T l=2u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 300 0 0 {name=l53 lab=q5}
 C {lab_pin.sym} 2520 300 0 1 {name=l54 lab=vss}
 T {tail of M5 and MQ} 2530 320 0 0 0.12 0.12 {}
@@ -252,7 +252,7 @@ N 3120 -490 3120 -400 {lab=q5}
 N 2920 -400 3120 -400 {lab=q5}
 C {lab_pin.sym} 3120 -400 0 1 {name=l59 lab=q5}
 N 2920 -400 2920 -230 {lab=q5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -200 0 0 {name=MQN l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -200 0 0 {name=MQN l=2u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2880 -200 2880 -300 {lab=q5}
 N 2880 -300 2920 -300 {lab=q5}
 C {lab_pin.sym} 2920 -200 0 1 {name=l60 lab=vss}
@@ -370,7 +370,7 @@ N 4680 -260 4720 -260 {lab=kick}
 C {lab_pin.sym} 4720 -200 0 1 {name=l89 lab=vss}
 T {diode for MK, 1/80 of it} 4730 -160 0 0 0.12 0.12 {}
 N 4720 -170 4720 600 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -200 0 1 {name=MKN2 l=2u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -200 0 1 {name=MKN2 l=2u w=25u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4880 -200 0 0 {name=l90 lab=vss}
 T {x25, kick off above 20 uA,
 well under the 0.1 mA load} 4900 -120 0 0 0.12 0.12 {}
@@ -413,15 +413,15 @@ C {lab_pin.sym} 5720 -200 0 1 {name=l102 lab=vss}
 T {a few uA, far above 8.5 nA of
 pass leakage on ff, 105 C} 5730 -180 0 0 0.12 0.12 {}
 N 5720 -170 5720 600 {}
-C {sg13g2_pr/cap_cmim.sym} 5900 -300 0 0 {name=CM model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5900 -300 0 0 {name=CM model=cap_cmim w=28.26e-6 l=28.26e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 5900 -330 0 1 {name=l103 lab=vcm}
 C {lab_pin.sym} 5900 -270 0 1 {name=l104 lab=v1}
-T {outer Miller, 6 pF; more slows
+T {outer Miller, 6 pF in five units; more slows
 the last 2% of the wake-up} 5910 -250 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 6100 -300 0 0 {name=CF model=cap_cmim w=60.5e-6 l=60.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6100 -300 0 0 {name=CF model=cap_cmim w=27.06e-6 l=27.06e-6 m=5 spiceprefix=X}
 C {lab_pin.sym} 6100 -330 0 1 {name=l105 lab=vcm}
 C {lab_pin.sym} 6100 -270 0 1 {name=l106 lab=vg}
-T {inner Miller, 5.5 pF, damps the vg
+T {inner Miller, 5.5 pF in five units, damps the vg
 and vout pair at 0.1 mA and 3 mA} 6110 -250 0 0 0.12 0.12 {}
 
 C {lab_pin.sym} 20 -250 0 1 {name=l200 lab=tail}
