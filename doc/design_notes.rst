@@ -411,3 +411,58 @@ Mismatch statistics on the wakeup bench not measured
   each of its cases and a statistic needs one value a sample. Fix: the
   mismatch rows hold every sample, and ``scripts/sample_summary.py`` gives the
   mean and sigma of each case.
+
+Layout
+------
+
+The core is drawn by ``layout/patro_core.tcl`` in three parts (pass device,
+amplifier, bias) joined by a channel. Each part was first drawn alone and run
+through ``signoff run --only drc,lvs`` in a scratch configuration of its own,
+then the core as a whole through ``signoff run signoff/patro_core.toml``.
+
+Every device drawn at the origin of the cell
+  Calling the kit's MOS generators in the edit cell painted each device at
+  the cell origin, whatever the box said, so the first pass array had 38
+  devices on top of each other and failed Gat.a4, Cnt.f and M1.b. Fix: each
+  device is made once as its own cell (``magic::gencell_makecell`` or a cell
+  of its own) and placed as an instance with ``getcell``.
+
+Via procedures drawing nothing
+  The kit's via procedures read the box in internal units. With the script
+  in microns they printed "Via1 width must be at least 0.2um" and drew
+  nothing. Fix: the amplifier part switches to internal units while it draws
+  and restores the setting after.
+
+rppd not recognised by LVS
+  Magic writes rppd without the EXTBlock layer (111/0), so the extraction
+  found no resistor and LVS failed on RS, RBS and the bias string. Fix: each
+  rppd cell carries a ``MASKHINTS_EXTBLOCK`` property (its poly grown by
+  0.18 um), which Magic's GDS writer turns into 111/0. The property must be
+  set inside ``pushstack`` with ``units microns``; set through ``cellname
+  property`` it came out at the wrong scale.
+
+Small Metal1 and Metal2 islands (M1.d, M2.d, M2.b)
+  The generators' source, drain and gate vias left Metal2 islands under the
+  minimum area, and bottom poly contacts of short fingers left Metal1 under
+  0.09 um2. A gate via at L of 0.6 um sat 0.105 um from the drain Metal2.
+  Fix: the generators' vias are switched off (``viagate 0``, ``botc 0``) and
+  the parts draw their own stubs and vias.
+
+Well rules at the ties (NW.e1, TGO.f)
+  The hv N+ tie inside ThickGateOx needs 0.62 um of NWell around it, and a
+  0.84 um wide tie ring broke TGO.f on its top edge. Fix: the tie rows end
+  0.7 um inside their well, and the ring diffusion is 0.4 um wide.
+
+Sense copies with their source open
+  The vin stripes of MQS and MKS (6.9 um fingers in a row of 9.2 um ones)
+  stopped where a 9.2 um diffusion would start, so LVS found them unconnected.
+  Fix: each drop runs to its own device's diffusion.
+
+gmf bench without an operating point at 0.1 and 1 mA on tt (open)
+  After the leaves lost their wire loads and took the finger counts of the
+  layout, ``signoff sim signoff/patro.toml gmf --corner tt`` no longer finds
+  a regulating operating point at 0.1 and 1 mA (vout at 3.0 and 2.8 V; 10 mA
+  is found). The same deck with the core instantiated as before fails the
+  same way, so it is the operating-point search, not the bench's new form.
+  A nodeset of vg at 2.3 V did not help. The gmf rows were pending before and
+  stay pending.

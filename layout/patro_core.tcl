@@ -793,11 +793,11 @@ proc ea_draw {x0 y0} {
         {MVR n 2 6 1 0 {vr vss} {vr}}
         {MB n 5 2 1 0 {vbr vss} {vbr}}
         {MR n 1 2 4 1 {sr vss su vss sr} {vbr}}
-        {MON n 7.2 0.6 4 0 {vg vss pu vss vg} {x xu xu x}}
-        {MXD1 n 14.4 0.6 1 0 {x sr} {x}}
-        {MXU1 n 14.4 0.6 1 0 {xu su} {xu}}
-        {MXU2 n 14.4 0.6 1 0 {su xu} {xu}}
-        {MXD2 n 14.4 0.6 1 0 {sr x} {x}}
+        {MON n 5.4 0.6 4 0 {vg vss pu vss vg} {x xu xu x}}
+        {MXD1 n 10.8 0.6 1 0 {x sr} {x}}
+        {MXU1 n 10.8 0.6 1 0 {xu su} {xu}}
+        {MXU2 n 10.8 0.6 1 0 {su xu} {xu}}
+        {MXD2 n 10.8 0.6 1 0 {sr x} {x}}
         {M3 n 16 6 4 1 {d3 vss n1 vss d3} {d3}}
         {MSW n 1 0.6 1 0 {n1 v1} {rdy}}
         {MRN n 1 0.6 1 0 {ramp inn} {rdyb}}

@@ -96,7 +96,7 @@ C {lab_pin.sym} 1040 -220 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 1080 -220 0 1 {name=l19 lab=tail}
 T {1/5 copy of M1} 1090 -240 0 0 0.12 0.12 {}
 N 1080 -190 1080 -90 {lab=x}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -60 0 0 {name=MXD l=0.6u w=28.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 -60 0 0 {name=MXD l=0.6u w=21.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1040 -60 1040 -130 {lab=x}
 N 1040 -130 1080 -130 {lab=x}
 C {lab_pin.sym} 1080 -60 0 1 {name=l20 lab=vss}
@@ -111,7 +111,7 @@ N 1080 130 1080 600 {}
 N 1080 -130 1200 -130 {lab=x}
 N 1200 -130 1200 100 {lab=x}
 N 1200 100 1240 100 {lab=x}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=MON l=0.6u w=14.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 100 0 0 {name=MON l=0.6u w=10.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 70 0 1 {name=l23 lab=vg}
 C {lab_pin.sym} 1280 100 0 1 {name=l24 lab=vss}
 T {pull-down, wide
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1680 -220 0 1 {name=l28 lab=tail}
 T {soft-start copy of M2R} 1690 -240 0 0 0.12 0.12 {}
 N 1480 -190 1680 -190 {lab=xu}
 N 1480 -190 1480 -90 {lab=xu}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -60 0 0 {name=MXU l=0.6u w=28.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 -60 0 0 {name=MXU l=0.6u w=21.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1440 -60 1440 -130 {lab=xu}
 N 1440 -130 1480 -130 {lab=xu}
 C {lab_pin.sym} 1480 -60 0 1 {name=l29 lab=vss}
@@ -143,7 +143,7 @@ N 1480 130 1480 600 {}
 N 1480 -130 1600 -130 {lab=xu}
 N 1600 -130 1600 100 {lab=xu}
 N 1600 100 1640 100 {lab=xu}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 100 0 0 {name=MUN l=0.6u w=14.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 100 0 0 {name=MUN l=0.6u w=10.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 70 0 1 {name=l32 lab=pu}
 C {lab_pin.sym} 1680 100 0 1 {name=l33 lab=vss}
 T {same device as MON, so up

@@ -125,8 +125,10 @@ mismatch samples on ss_cold 1.64 us.
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice, xschem, GNU make, Python 3 with pip, and the IHP SG13G2 kit
-under `$PDK_ROOT` (default `/opt/pdk`). Python packages are listed in
+command), ngspice, xschem, Magic, Netgen and KLayout (for sign-off's LVS and
+DRC), GNU make, Python 3 with pip, and the IHP SG13G2 kit under `$PDK_ROOT`
+(default `/opt/pdk`). The layout plot uses the klayout Python module of
+`$PYTHON_EXE`. Python packages are listed in
 `requirements.txt`.
 
 Run the main job (wake-up and load step at tt, figures printed, plots in
@@ -141,8 +143,9 @@ Run the tests and the whole sign-off (what CI runs):
 
     python3 -m pip install -r requirements.txt && make check
 
-`make check` builds the leaf-cell netlists with xschem, checks that the
-committed schematics are what their generators write, runs pytest, runs
+`make check` builds the leaf-cell netlists with xschem, the core's schematic
+and its layout with Magic, checks that the committed divider schematic is what
+its script writes, runs pytest, runs
 `signoff run` on every configuration in `signoff/` and prints
 `signoff/pending`. Only a sign-off whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
