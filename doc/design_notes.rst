@@ -458,6 +458,36 @@ Sense copies with their source open
   stopped where a 9.2 um diffusion would start, so LVS found them unconnected.
   Fix: each drop runs to its own device's diffusion.
 
+Phase margin of 41 deg at 3 mA on ff_hot, extracted core
+  The schematic held 51.8 deg at 3 mA on ff_hot, the extracted core 41.0 deg
+  (``signoff sim signoff/patro.toml loopgain --corner ff_hot``), with the
+  crossover unchanged near 8.5 MHz. The extraction puts about 60 fF of
+  wiring on each of the replica nodes x and xu (5 fF were estimated) and
+  15 fF between them, since their Metal3 tracks are neighbours at 0.7 um
+  pitch and MON and MUN are interdigitated. Adding those capacitors to the
+  schematic alone gave 42.7 deg (45.9 deg without the coupling, 48.1 deg with
+  only the coupling), so the replica path's pole had moved down. Moving the
+  x and xu tracks apart in the NMOS row gave back only 1.3 deg. A smaller
+  speed-up capacitor across the divider (1.35 pF) gave 51.1 deg but a
+  light-load ring of 0.334 on ff_hot. Fix: MXD and MXU at 21.6 um and MON
+  and MUN at 10.8 um (three quarters, same ratio), which lowers the gate
+  capacitance on x and xu. Extracted, ff_hot: 50.4 deg at 3 mA, dip 185.5 mV
+  (from 182.0), rise 114.6 mV, light-load ring 0.294. Half width gave
+  62.0 deg but a dip of 191.3 mV.
+
+rdy asserted in the zero-current state during a slow vin ramp, extracted core
+  In the wakeup case where en is high while vin ramps over 10 us, the
+  extracted core on ss_cold ended at 0.63 V with 21.7% overshoot, while the
+  schematic regulated. A deck run by hand on the extracted netlist showed
+  the bias never starting: near 1.2 V of vin every gate of the rdy logic is
+  close to its threshold, rdy floats at about 0.5 V (it couples 23 fF to vin
+  in the layout), which turns off MPF2, and start_flag sags to 0.47 V. That
+  is below the flag inverter's threshold, so rdy is asserted with no bias
+  current, start_off clamps the start-up branch and the zero state is kept.
+  A MOS capacitor holding rdy to vss did not help. Fix: MCSF, a 2/4 um PMOS
+  capacitor from start_flag to vin (as MCLA does for the latch), so the
+  flag follows the ramp until the bias conducts and MNF pulls it down.
+
 gmf bench without an operating point at 0.1 and 1 mA on tt (open)
   After the leaves lost their wire loads and took the finger counts of the
   layout, ``signoff sim signoff/patro.toml gmf --corner tt`` no longer finds

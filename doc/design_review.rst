@@ -143,8 +143,8 @@ Review of the first cut
 The landed first cut was read as a designer reads it (netlists, the tt
 waveforms of the load step and wake-up, the sign-off table, runs at the
 crossings and with 30 mismatch samples), and the revised plan was reviewed
-once more by working cases by hand. Findings D6 to D8 concern the drawn core
-and are not built yet.
+once more by working cases by hand. Findings D6 to D8 concern the drawn core.
+D12 was found when the drawn core was first simulated.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +200,43 @@ and are not built yet.
        like a Newton step of the device model rather than the circuit.
      - Rows ``pgood_rise_mismatch`` and ``pgood_hysteresis_mismatch`` (30
        samples, 3 sigma)
+   * - D6
+     - Any leaf cell opened in xschem: a grid of unwired devices written by a
+       generator, so the circuit could not be read from its schematic.
+     - serious
+     - patro_bias, patro_ea, patro_pass and patro_pgood redrawn by hand,
+       devices wired in signal-flow order with the reason for each size
+       beside it; the generator library removed. The divider's string is
+       still typed out by ``xschem/patro_fbdiv.py``, now standalone.
+     - One netgen comparison per cell of the old netlist (wire loads
+       dropped) against the redrawn one: all five match uniquely with no
+       property error
+   * - D7
+     - Core drawn, ``signoff/patro.toml`` listing ``patro_core`` and dropping
+       its leaves: the bias and pgood benches would stop on an unknown
+       ``patro_bias``.
+     - fatal
+     - The three leaves stay listed with no layout beside ``patro_core``
+       (layout and a schematic of the three leaf netlists and
+       ``spice/patro_core.spice``). The gmf bench builds the core from its
+       leaves, so it stays a schematic block bench.
+     - ``bias`` and ``pgood`` rows in the CI sign-off
+   * - D8
+     - ``signoff/patro_core.toml`` listing the divider and comparator with no
+       layout: ``core_phase_margin`` could never pass in kind analog.
+     - fatal
+     - Only ``patro_core`` is listed. The loopgain deck includes the divider
+       and comparator netlists itself (in ``signoff/patro.toml`` they are
+       listed cells and sign-off drops the deck's copies).
+     - ``signoff run signoff/patro_core.toml`` in CI
+   * - D12
+     - ff_hot, 3 mA, extracted core: 41.0 deg of phase margin against
+       51.8 deg on the schematic, from about 60 fF of wiring on each
+       replica node (x, xu) and 15 fF between them.
+     - serious
+     - MXD and MXU at 21.6 um, MON and MUN at 10.8 um (same ratio), which
+       lowers the gate capacitance on those nodes: 50.4 deg extracted.
+     - Row ``phase_margin_over_load`` at every corner on the extracted core
    * - D9
      - 0.1 mA, tt: with MR saturating at 2 times and MON five times MXD,
        gmf/gm1 was about 4.

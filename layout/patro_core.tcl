@@ -312,8 +312,9 @@ proc bias_draw {x0 y0} {
         {MPK    sg13_hv_pmos 2   4   1 sense_mid pbias      sense}
         {MPD    sg13_hv_pmos 2   13  1 vin       pbias      det}
         {MCLA   sg13_hv_pmos 2   4   1 vin       latch_a    vin}
+        {MCSF   sg13_hv_pmos 2   4   1 vin       start_flag vin}
     } {pbias nbias sense_mid sense det} {
-        en_hv pbias rdy latch_a
+        en_hv pbias rdy latch_a start_flag
     }
 
     # Start-up and rdy gates (PMOS)

@@ -228,6 +228,13 @@ C {lab_pin.sym} 3220 -300 0 1 {name=l60 lab=vss}
 T {clamps the flag
 once ready} 3230 -280 0 0 0.12 0.12 {}
 N 3220 -270 3220 700 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -620 0 0 {name=MCSF l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3220 -700 3220 -650 {}
+C {lab_pin.sym} 3180 -620 0 0 {name=l145 lab=start_flag}
+C {lab_pin.sym} 3220 -620 0 1 {name=l146 lab=vin}
+C {lab_pin.sym} 3220 -590 0 1 {name=l147 lab=vin}
+T {8 um2 gate, start_flag follows a slow
+vin ramp until the bias conducts} 3230 -580 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -620 0 0 {name=MPX l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3420 -700 3420 -650 {}
 C {lab_pin.sym} 3420 -620 0 1 {name=l61 lab=vin}

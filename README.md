@@ -34,8 +34,8 @@ vdd_lo►│  constant-gm, │                  pbias   ▼                 │
           pgood = en AND good, on vdd_lo ──────────────────────────────► pgood
 ```
 
-`patro_core` (bias, error amplifier, pass device) is the block that will be
-drawn. The divider and the comparator stay schematics.
+`patro_core` (bias, error amplifier, pass device) is drawn as one layout.
+The divider and the comparator stay schematics.
 
 | Port | Direction | Range | Function |
 | --- | --- | --- | --- |
@@ -121,6 +121,39 @@ cases miss there and stay open: the load-step dip at ss, 2.7 V and 105 C
 crossing, and the light-load ring at ff, 2.7 V and 105 C (0.302 against
 0.3). The wake-up at ss, 2.7 V and 105 C takes 1.50 us, and the slowest of 30
 mismatch samples on ss_cold 1.64 us.
+
+## Layout
+
+The core is one cell, `patro_core`, drawn by `layout/patro_core.tcl`, which
+Magic runs in batch (`make layout`, GDS in `build/layout/`). The pass device
+lies along the bottom as one row of 150 fingers of 9.2 um at L = 0.5 um. Its
+sense copies (MS, MBS, MQS, MKS) sit at the centre of the row between dummy
+fingers, an n-well tie row runs under the whole array, and the vin and vout
+straps run on Metal2 to Metal5 at either end. The bias is at the upper left
+and the amplifier at the upper right, with Cm and Cf as five cap_cmim units
+each above its devices. The input pair and its replicas form one
+common-centroid array of 9.6 um units with dummies at the ends, the mirrors,
+adaptive loads and pull-downs are interdigitated (ABBA), the bias resistor is
+one rppd array with a dummy at each end, and every NMOS row has a substrate
+tie ring. A channel of Metal4 tracks joins the three parts, with the pass
+device's pins rising on Metal3 and the others coming down on Metal5.
+
+![Layout of patro_core](doc/plots/layout.png)
+
+The plot is rendered from the GDS by `make layout-plot`. The bounding box is
+290.3 by 200.3 um, 58,161 um2 (`patro_core.area_um2`, row `core_area`).
+
+Sign-off's DRC runs the kit's KLayout deck on the GDS, and its LVS compares
+Magic's extraction with `build/core/patro_core.spice`, which joins the three
+leaf netlists and `spice/patro_core.spice`. The regulator's benches in
+`signoff/patro.toml` run the extracted core, and `signoff/patro_core.toml`
+holds the core alone with its phase-margin row. The specification also asks
+for LU.b and the wide-line spacing rules to be measured by a script of the
+project's own. We do not write one: the kit's deck that sign-off runs holds
+both (LU.b, M1.e, M1.f, M2.e to M5.e, TM2), and the project writes no check
+that sign-off makes. The item stays in `signoff/pending` under `kit_rules`
+with this reason. The planted layout fault, which leaves the substrate tie
+rings out of the script, shows LU.b caught.
 
 ## Using it
 
