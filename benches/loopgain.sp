@@ -25,6 +25,10 @@ Xpg vin 0 vdd_lo en pg vref icmp en_hv enb_hv rdy sel pgood patro_pgood
 Vi fbd fbc dc 0 ac 1
 Ii 0 fbd dc 0 ac 0
 
+* The operating point has other solutions (output at 0 V or at vin), so it starts
+* from a regulating guess.
+.nodeset v(vout)=1.2 v(fbd)=0.6 v(fbc)=0.6
+
 .control
 op
 print v(vout) v(rdy) v(en_hv)

@@ -26,6 +26,10 @@ XCpgood pgood 0 cap_cmim w=5e-6 l=5e-6
 .control
 set num_threads=1
 save v(vout) v(pgood) v(vdd_lo)
+
+* Trapezoidal integration: with gear a few mismatch samples stopped with 'timestep
+* too small' on vin at a threshold (design notes).
+option method=trap
 tran 0.1u 4040u 0 1u
 
 * A failed measure keeps its preset, and each preset fails the test below.

@@ -234,11 +234,13 @@ Accuracy runs taking 60% of CI
   0.1 mV at the four conditions (nominal sample, tt) and each run takes a
   third of the time.
 
-Loop-open sweep without an operating point on ss_cold (open)
+Loop-open sweep without an operating point on ss_cold (closed)
   After the loop redesign the first point of the loopopen sweep (pass device
-  off) no longer converges on ss_cold. gmin and source stepping fail and the
-  transient fallback stops. A nodeset on vg and more stepping did not help.
-  tt and ff_hot read 0.37 mV and 0.00001 mV of hysteresis.
+  off) no longer converged on ss_cold. gmin and source stepping failed and
+  the transient fallback stopped. A nodeset on vg and more stepping did not
+  help. With the extracted core the sweep converges on every corner and
+  reads 0.000012 mV of hysteresis at worst (first CI run of the drawn core),
+  so the row is met and has left the pending list.
 
 Supply rejection of a dead regulator
   With the amplifier's inputs swapped (the planted fault) the psrr bench
@@ -487,6 +489,34 @@ rdy asserted in the zero-current state during a slow vin ramp, extracted core
   A MOS capacitor holding rdy to vss did not help. Fix: MCSF, a 2/4 um PMOS
   capacitor from start_flag to vin (as MCLA does for the latch), so the
   flag follows the ramp until the bias conducts and MNF pulls it down.
+
+Planted swapped-input fault no longer caught
+  The fault swapped the amplifier's inputs in ``spice/patro_core.spice``.
+  Once the regulator's benches ran the extracted core, that file was only
+  the schematic of the core, and the quiescent row passed with the fault in
+  place (first CI run of the drawn core). Fix: the same slip is planted in
+  the layout script, where the core's vref and fb ports are labelled on each
+  other's amplifier pins, so the extracted core carries it (511 uA at tt).
+  A circuit fault in a schematic that the regulator's benches still run was
+  added beside it: the divider's MCUT gate on sel instead of en_hv, which
+  leaves the output near 0.6 V.
+
+Loop gain without an operating point at 0.3 mA on tt, extracted core
+  In the first CI run of the drawn core the loopgain run at 0.3 mA on tt
+  failed its operating point and the transient fallback stopped. Fix: the
+  deck starts from a regulating guess (nodeset on vout, fb and its probe
+  side), as the gmf bench does. The margin there is 73.2 deg.
+
+pgood sample 20 stopping at the rising threshold (D5)
+  The same CI run stopped in mismatch sample 20 of the pgood bench at
+  1185.7 us with 'timestep too small' on vin, the stop described under the
+  power-good comparator. Run by hand, the sample finished with method=trap,
+  with a 0.5 us step limit, or with abstol of 1e-13 A and vntol of 0.1 uV.
+  With the tolerances in the bench, sample 3 stopped instead, at the falling
+  threshold. With trapezoidal integration for this bench all 30 samples
+  finished (``signoff sim signoff/patro.toml pgood --corner tt --samples
+  30``: 3 sigma 92.76 to 93.45% and 2.10 to 2.22%), so the bench uses it.
+  The stop is rarer, not explained.
 
 gmf bench without an operating point at 0.1 and 1 mA on tt (open)
   After the leaves lost their wire loads and took the finger counts of the

@@ -1,15 +1,16 @@
 # patro_core: bias, error amplifier and pass device of PATRO, drawn as one cell
 # Run by Magic in batch from the Makefile, in build/layout; it writes patro_core.gds there.
 
-# Pass device of patro_core: MP with its sense copies MS, MBS, MQS and MKS in one PMOS finger row
-
-proc pass_rect {layer x1 y1 x2 y2} {
+# One rectangle of a layer, corners in um
+proc core_rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 
+# Pass device of patro_core: MP with its sense copies MS, MBS, MQS and MKS in one PMOS finger row
+
 proc pass_cut {layer x y} {
-    pass_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    core_rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # The generator draws at the origin of the edit cell, so each device shape gets its own cell.
@@ -101,17 +102,17 @@ proc pass_draw {x0 y0} {
             set x [expr {$first + $n * $pitch}]
             lappend stripes $net $x
             if {$net in {vin dummy}} {
-                pass_rect m2 [expr {$x - 0.1}] [expr {$vinTop - 0.3}] [expr {$x + 0.1}] [expr {$diffTop - $w + 0.5}]
+                core_rect m2 [expr {$x - 0.1}] [expr {$vinTop - 0.3}] [expr {$x + 0.1}] [expr {$diffTop - $w + 0.5}]
             } elseif {$net eq "vout"} {
-                pass_rect m2 [expr {$x - 0.1}] [expr {$diffTop - 0.5}] [expr {$x + 0.1}] [expr {$voutBottom + 0.5}]
+                core_rect m2 [expr {$x - 0.1}] [expr {$diffTop - 0.5}] [expr {$x + 0.1}] [expr {$voutBottom + 0.5}]
             } elseif {[dict exists $pinNets $n] && [dict get $pinNets $n] eq $net} {
-                pass_rect m2 [expr {$x - 0.1}] [expr {$diffTop - 0.5}] [expr {$x + 0.1}] [expr {$pinVia + 0.2}]
+                core_rect m2 [expr {$x - 0.1}] [expr {$diffTop - 0.5}] [expr {$x + 0.1}] [expr {$pinVia + 0.2}]
             } else {
                 set via [expr {$voutBottom + 0.5 + ([dict get $level $net] - 1) * 1.8}]
-                pass_rect m2 [expr {$x - 0.1}] [expr {$diffTop - 0.5}] [expr {$x + 0.1}] [expr {$via + 0.2}]
+                core_rect m2 [expr {$x - 0.1}] [expr {$diffTop - 0.5}] [expr {$x + 0.1}] [expr {$via + 0.2}]
             }
             if {$net eq "dummy"} {
-                pass_rect m1 [expr {$x - 0.15}] [expr {$diffTop - 0.25}] [expr {$x + 0.15}] [expr {$barBottom + 0.2}]
+                core_rect m1 [expr {$x - 0.15}] [expr {$diffTop - 0.25}] [expr {$x + 0.15}] [expr {$barBottom + 0.2}]
             }
             incr n
         }
@@ -120,7 +121,7 @@ proc pass_draw {x0 y0} {
     # gate bars
     # The dummy bars are tied to their own stripes, so dummy gates sit at vin.
     foreach {from to} {0 2 4 79 81 83 85 104 106 108 110 185 187 189} {
-        pass_rect m1 [expr {$first + $from * $pitch - 0.15}] $barBottom \
+        core_rect m1 [expr {$first + $from * $pitch - 0.15}] $barBottom \
             [expr {$first + $to * $pitch + 0.15}] $barTop
     }
 
@@ -134,13 +135,13 @@ proc pass_draw {x0 y0} {
     }
     foreach n [lsort -integer -unique $taps] {
         set x [expr {$first + $n * $pitch}]
-        pass_rect m2 [expr {$x - 0.15}] [expr {$diffTop + 0.24}] [expr {$x + 0.15}] [expr {$diffTop + 1.04}]
+        core_rect m2 [expr {$x - 0.15}] [expr {$diffTop + 0.24}] [expr {$x + 0.15}] [expr {$diffTop + 1.04}]
         pass_cut via1 $x [expr {$diffTop + 0.39}]
         pass_cut via2 $x [expr {$diffTop + 0.84}]
     }
-    pass_rect m3 [expr {$first - 0.5}] $vgBottom [expr {$right + 0.5}] $vgTop
+    core_rect m3 [expr {$first - 0.5}] $vgBottom [expr {$right + 0.5}] $vgTop
     set vgX [expr {$first + 82 * $pitch}]
-    pass_rect m3 [expr {$vgX - 1.0}] $vgBottom [expr {$vgX + 1.0}] $top
+    core_rect m3 [expr {$vgX - 1.0}] $vgBottom [expr {$vgX + 1.0}] $top
 
     # copy bars and pins
     set pins {}
@@ -153,10 +154,10 @@ proc pass_draw {x0 y0} {
         if {$net eq "mbs"} {
             set x [expr {$first + 98 * $pitch}]
             lappend xs $x
-            pass_rect m2 [expr {$x - 0.1}] [expr {$via - 0.2}] [expr {$x + 0.1}] [expr {$pinVia + 0.2}]
+            core_rect m2 [expr {$x - 0.1}] [expr {$via - 0.2}] [expr {$x + 0.1}] [expr {$pinVia + 0.2}]
         }
         set xs [lsort -real $xs]
-        pass_rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$via - 0.5}] \
+        core_rect m3 [expr {[lindex $xs 0] - 0.3}] [expr {$via - 0.5}] \
             [expr {[lindex $xs end] + 0.3}] [expr {$via + 0.5}]
         foreach x $xs {
             pass_cut via2 $x $via
@@ -165,7 +166,7 @@ proc pass_draw {x0 y0} {
     foreach {net n} $riser {
         set x [expr {$first + $n * $pitch}]
         pass_cut via2 $x $pinVia
-        pass_rect m3 [expr {$x - 0.5}] $pinBottom [expr {$x + 0.5}] $top
+        core_rect m3 [expr {$x - 0.5}] $pinBottom [expr {$x + 0.5}] $top
         lappend pins $net [list [expr {$x - 0.5}] $pinBottom [expr {$x + 0.5}] $top]
     }
     lappend pins vg [list [expr {$vgX - 1.0}] $pinBottom [expr {$vgX + 1.0}] $top]
@@ -176,71 +177,66 @@ proc pass_draw {x0 y0} {
         set x1 [expr {$first + $from * $pitch - 0.3}]
         set x2 [expr {$first + $to * $pitch + 0.3}]
         foreach layer {m2 m3 via2 via3} inset {0 0 0.1 0.1} {
-            pass_rect $layer [expr {$x1 + $inset}] [expr {$voutBottom + $inset}] \
+            core_rect $layer [expr {$x1 + $inset}] [expr {$voutBottom + $inset}] \
                 [expr {$x2 - $inset}] [expr {$voutTop - $inset}]
         }
     }
     set voutRight [expr {$first + 184 * $pitch + 0.3}]
     foreach layer {m4 m5 via4} inset {0 0 0.1} {
-        pass_rect $layer [expr {$x0 + 13.5 + $inset}] [expr {$voutBottom + $inset}] \
+        core_rect $layer [expr {$x0 + 13.5 + $inset}] [expr {$voutBottom + $inset}] \
             [expr {$voutRight - $inset}] [expr {$voutTop - $inset}]
     }
-    pass_rect m3 [expr {$voutRight - 10.0}] $voutBottom $voutRight $top
+    core_rect m3 [expr {$voutRight - 10.0}] $voutBottom $voutRight $top
     lappend pins vout [list [expr {$voutRight - 10.0}] $pinBottom $voutRight $top]
 
     # vin strap and riser
     # vin leaves at the left end and vout at the right, so every finger sees about the same strap length.
     foreach layer {m2 m3 m4 m5 via2 via3 via4} inset {0 0 0 0 0.1 0.1 0.1} {
-        pass_rect $layer [expr {$x0 + 1.0 + $inset}] [expr {$y0 + 1.0 + $inset}] \
+        core_rect $layer [expr {$x0 + 1.0 + $inset}] [expr {$y0 + 1.0 + $inset}] \
             [expr {$right + 0.5 - $inset}] [expr {$vinTop - $inset}]
     }
     foreach layer {m3 m4 m5 via3 via4} inset {0 0 0 0.1 0.1} {
-        pass_rect $layer [expr {$x0 + 1.0 + $inset}] [expr {$y0 + 1.0 + $inset}] \
+        core_rect $layer [expr {$x0 + 1.0 + $inset}] [expr {$y0 + 1.0 + $inset}] \
             [expr {$x0 + 12.0 - $inset}] [expr {$voutTop - $inset}]
     }
-    pass_rect m3 [expr {$x0 + 1.0}] [expr {$y0 + 1.0}] [expr {$x0 + 12.0}] $top
+    core_rect m3 [expr {$x0 + 1.0}] [expr {$y0 + 1.0}] [expr {$x0 + 12.0}] $top
     lappend pins vin [list [expr {$x0 + 1.0}] $pinBottom [expr {$x0 + 12.0}] $top]
 
     # well tie
     # One tie row under the whole array keeps every P+ finger within 11 um of it (LU.a).
     set tieBottom [expr {$y0 + 10.2}]
-    pass_rect hvnsd [expr {$first - 0.2}] $tieBottom [expr {$right + 0.2}] [expr {$tieBottom + 0.7}]
-    pass_rect hvnsc [expr {$first - 0.1}] [expr {$tieBottom + 0.1}] [expr {$right + 0.1}] [expr {$tieBottom + 0.6}]
-    pass_rect m1 [expr {$first - 0.2}] $tieBottom [expr {$right + 0.2}] [expr {$tieBottom + 0.7}]
-    pass_rect via1 [expr {$first - 0.1}] [expr {$tieBottom + 0.25}] [expr {$right + 0.1}] [expr {$tieBottom + 0.45}]
-    pass_rect nwell [expr {$first - 0.9}] [expr {$y0 + 9.5}] [expr {$right + 0.9}] [expr {$diffTop + 0.8}]
+    core_rect hvnsd [expr {$first - 0.2}] $tieBottom [expr {$right + 0.2}] [expr {$tieBottom + 0.7}]
+    core_rect hvnsc [expr {$first - 0.1}] [expr {$tieBottom + 0.1}] [expr {$right + 0.1}] [expr {$tieBottom + 0.6}]
+    core_rect m1 [expr {$first - 0.2}] $tieBottom [expr {$right + 0.2}] [expr {$tieBottom + 0.7}]
+    core_rect via1 [expr {$first - 0.1}] [expr {$tieBottom + 0.25}] [expr {$right + 0.1}] [expr {$tieBottom + 0.45}]
+    core_rect nwell [expr {$first - 0.9}] [expr {$y0 + 9.5}] [expr {$right + 0.9}] [expr {$diffTop + 0.8}]
 
     return [dict create outline [list $x0 $y0 [expr {$right + 2.18}] $top] pins $pins]
 }
 
 # Bias part of patro_core
 
-proc bias_rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
 # Square via of one cut, centred on (x, y)
 proc bias_via {layer x y} {
-    bias_rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    core_rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
 # Horizontal tie, diffusion 0.6 um tall, centred on y
 proc bias_tap {type x1 x2 y} {
-    bias_rect ${type}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    bias_rect ${type}sc [expr {$x1 + 0.12}] [expr {$y - 0.18}] [expr {$x2 - 0.12}] [expr {$y + 0.18}]
+    core_rect ${type}sd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    core_rect ${type}sc [expr {$x1 + 0.12}] [expr {$y - 0.18}] [expr {$x2 - 0.12}] [expr {$y + 0.18}]
 }
 
 # Vertical tie, diffusion 0.6 um wide, centred on x
 proc bias_tap_vertical {type x y1 y2} {
-    bias_rect ${type}sd [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-    bias_rect ${type}sc [expr {$x - 0.18}] [expr {$y1 + 0.12}] [expr {$x + 0.18}] [expr {$y2 - 0.12}]
+    core_rect ${type}sd [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    core_rect ${type}sc [expr {$x - 0.18}] [expr {$y1 + 0.12}] [expr {$x + 0.18}] [expr {$y2 - 0.12}]
 }
 
 # Tie to supply column
 proc bias_stack {x1 x2 y} {
-    bias_rect via1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    bias_rect via2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    core_rect via1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    core_rect via2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 # One kit device, gate contact on top, lower-left corner of its active area
@@ -420,18 +416,18 @@ proc bias_draw {x0 y0} {
     }
     foreach {side a b} {right 1 2 left 2 3 right 3 4 left 4 5} {
         set hx [expr {$side eq "left" ? $head_left : $head_right}]
-        bias_rect m1 [expr {$hx - 0.145}] $unit($a) [expr {$hx + 0.145}] $unit($b)
+        core_rect m1 [expr {$hx - 0.145}] $unit($a) [expr {$hx + 0.145}] $unit($b)
     }
     foreach k {0 5} {
-        bias_rect m1 [expr {$rx - 22.0}] [expr {$unit($k) - 0.15}] \
+        core_rect m1 [expr {$rx - 22.0}] [expr {$unit($k) - 0.15}] \
             [expr {$head_left + 0.1}] [expr {$unit($k) + 0.15}]
-        bias_rect m1 [expr {$head_right - 0.1}] [expr {$unit($k) - 0.15}] \
+        core_rect m1 [expr {$head_right - 0.1}] [expr {$unit($k) - 0.15}] \
             [expr {$rx + 22.0}] [expr {$unit($k) + 0.15}]
     }
     bias_via via2 $head_left $unit(1)
     dict lappend landings rsrc $unit(1)
-    bias_rect via1 [expr {$rx - 22.14}] [expr {$ry - 1.0}] [expr {$rx - 21.84}] [expr {$ry + 1.0}]
-    bias_rect via2 [expr {$rx - 22.14}] [expr {$ry - 1.0}] [expr {$rx - 21.84}] [expr {$ry + 1.0}]
+    core_rect via1 [expr {$rx - 22.14}] [expr {$ry - 1.0}] [expr {$rx - 21.84}] [expr {$ry + 1.0}]
+    core_rect via2 [expr {$rx - 22.14}] [expr {$ry - 1.0}] [expr {$rx - 21.84}] [expr {$ry + 1.0}]
 
     # Rows
     # Every row has its tie at the bottom, a channel for sources and drains
@@ -502,21 +498,21 @@ proc bias_draw {x0 y0} {
             foreach sx $stripes {
                 set net [expr {$k % 2 ? $odd : $even}]
                 if {$net eq $own} {
-                    bias_rect m1 [expr {$sx - 0.13}] $tap [expr {$sx + 0.13}] [expr {$yb + 0.2}]
+                    core_rect m1 [expr {$sx - 0.13}] $tap [expr {$sx + 0.13}] [expr {$yb + 0.2}]
                 } else {
                     set ty [dict get $low $net]
-                    bias_rect m1 [expr {$sx - 0.13}] [expr {$ty - 0.15}] [expr {$sx + 0.13}] [expr {$yb + 0.2}]
+                    core_rect m1 [expr {$sx - 0.13}] [expr {$ty - 0.15}] [expr {$sx + 0.13}] [expr {$yb + 0.2}]
                     bias_via via1 $sx $ty
                     dict lappend segments "$net $ty" $sx
                 }
                 if {$net eq $gate && $nf == 1} {
-                    bias_rect m1 [expr {$sx - 0.13}] [expr {$padtop - 0.4}] [expr {$sx + 0.13}] $padtop
+                    core_rect m1 [expr {$sx - 0.13}] [expr {$padtop - 0.4}] [expr {$sx + 0.13}] $padtop
                 }
                 incr k
             }
             set gx [expr {([lindex $stripes 0] + [lindex $stripes end]) / 2.0}]
             set ty [dict get $high $gate]
-            bias_rect m1 [expr {$gx - 0.13}] [expr {$padtop - 0.1}] [expr {$gx + 0.13}] [expr {$ty + 0.15}]
+            core_rect m1 [expr {$gx - 0.13}] [expr {$padtop - 0.1}] [expr {$gx + 0.13}] [expr {$ty + 0.15}]
             bias_via via1 $gx $ty
             dict lappend segments "$gate $ty" $gx
         }
@@ -536,7 +532,7 @@ proc bias_draw {x0 y0} {
         } else {
             foreach well $wells {
                 lassign $well net wx1 wx2
-                bias_rect nwell $wx1 [expr {$tap - 0.9}] $wx2 [expr {$devtop + 0.4}]
+                core_rect nwell $wx1 [expr {$tap - 0.9}] $wx2 [expr {$devtop + 0.4}]
                 bias_tap n [expr {$wx1 + 0.5}] [expr {$wx2 - 0.5}] $tap
                 if {$net eq $supply} {
                     bias_stack [expr {$right - 2.6}] [expr {$right - 0.6}] $tap
@@ -570,7 +566,7 @@ proc bias_draw {x0 y0} {
             }
         }
         lappend spans [list $net $ty $x1 $x2]
-        bias_rect m2 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
+        core_rect m2 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
     }
 
     # Columns and pins in Metal3
@@ -591,19 +587,19 @@ proc bias_draw {x0 y0} {
             }
         }
         lappend bars [list $net $cx $y1 $y2]
-        bias_rect m3 [expr {$cx - 0.15}] $y1 [expr {$cx + 0.15}] $y2
+        core_rect m3 [expr {$cx - 0.15}] $y1 [expr {$cx + 0.15}] $y2
         if {$net in $pin_nets} {
             dict set pinboxes $net [list [expr {$cx - 0.5}] $y0 [expr {$cx + 0.5}] [expr {$y0 + 2.0}]]
         }
     }
     dict set pinboxes vss [list $x0 $y0 [expr {$x0 + 3.0}] [expr {$y0 + 2.0}]]
     dict set pinboxes vin [list [expr {$right - 3.0}] $y0 $right [expr {$y0 + 2.0}]]
-    bias_rect m3 $x0 $y0 [expr {$x0 + 3.0}] [expr {$top - 1.0}]
-    bias_rect m3 [expr {$right - 3.0}] $y0 $right [expr {$top - 1.0}]
+    core_rect m3 $x0 $y0 [expr {$x0 + 3.0}] [expr {$top - 1.0}]
+    core_rect m3 [expr {$right - 3.0}] $y0 $right [expr {$top - 1.0}]
 
     set pins {}
     dict for {net pin} $pinboxes {
-        bias_rect m3 {*}$pin
+        core_rect m3 {*}$pin
         set rounded {}
         foreach value $pin {
             lappend rounded [expr {round($value * 1000.0) / 1000.0}]
@@ -1109,11 +1105,6 @@ proc ea_draw {x0 y0} {
 
 # ---------------------------------------------------------------------------
 # Core: the three parts, the channel between them and the ports
-
-proc core_rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
 
 # Metal3 to Metal5 pad with both cuts, centred on x, y
 proc core_stack {x y} {

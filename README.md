@@ -8,11 +8,12 @@ a PMOS input pair, current-replicating branches at 1/5 scale into adaptive
 loads held at the edge of triode and saturation, and a push-pull second stage,
 so the pass gate is driven hard in both directions. Every device is sg13_hv.
 
-The whole regulator is in transistors and meets every row of the
-specification that the schematic can hold, at the three sign-off corners. The
-core is not drawn yet and there is no Verilog-A model, so the rows that judge
-the extracted core and the model are still open, together with a few project
-rows (listed below and in `signoff/pending`).
+The whole regulator is in transistors. Its core (bias, error amplifier and
+pass device) is drawn in Magic, passes the kit's DRC and an LVS match, and its
+extracted netlist runs in every bench of the regulator. Every binding row
+that judges the transistors is met at the three sign-off corners. There is no
+Verilog-A model yet, so the model's agreement row is still open, together
+with a few project rows (listed below and in `signoff/pending`).
 
 ## Block diagram
 
