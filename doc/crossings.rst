@@ -40,7 +40,7 @@ Run it with::
 
     make crossings
 
-It takes about 20 minutes on two cores (``JOBS=2``). The logs and runs go to
+With the extracted core it takes about 26 minutes on eight cores (``JOBS=8``). The logs and runs go to
 ``build/crossings/``, and ``scripts/crossings_table.py`` collects the rows
 into ``build/crossings/table.rst``. The table gives signoff's value and
 verdict for each row. The target fails when a run fails or a crossing prints
@@ -49,8 +49,67 @@ no row, and a missed row is only listed.
 Results
 -------
 
+Extracted core (the regulator's benches) and leaf schematics (bias, pgood),
+``make crossings JOBS=8`` on the circuit of commit 6b07185, the one that the
+CI run in the README signed off. The project rows held at 105 C on ss_cold
+(``wakeup_time_ss_hot``, ``loadstep_undershoot_ss_hot``, ``bias_rdy_hot``)
+take 105 C at every crossing here, so at ss_cold_high and ss_cold_bcs they
+read ss at 3.3 V and 105 C and ss at 2.7 V, 105 C with bcs passives, two more
+points inside the specification's ranges. The stretch rows (the 120 mV
+undershoot and the gate slew ratio) gate nothing.
+
+.. The table below is written by scripts/crossings_table.py.
+
+===========================  ===============================  ===============  ===============  ===============  ===============  ===============  ===============
+Row                          Limit                            ss_hot           ff_cold          ff_hot_low       ss_cold_high     ff_hot_wcs       ss_cold_bcs
+===========================  ===============================  ===============  ===============  ===============  ===============  ===============  ===============
+main_typical                 at least 1.164, at most 1.236 V  1.2011 met       1.2004 met       1.2022 met       1.2003 met       1.2011 met       1.2003 met
+main_corners                 at least 1.164, at most 1.236 V  1.2011 met       1.2004 met       1.2022 met       1.2003 met       1.2011 met       1.2003 met
+wakeup_time                  at most 2 us                     1.6396 met       0.9841 met       1.1825 met       1.2515 met       1.3202 met       1.0451 met
+wakeup_overshoot             at most 5 %                      0.0475 met       0.0045 met       0.0942 met       0.0004 met       0.0349 met       0.0047 met
+loadstep_undershoot          at most 200 mV                   210.1459 MISSED  130.745 met      189.1485 met     147.366 met      195.5596 met     142.7285 met
+loadstep_overshoot           at most 200 mV                   136.6404 met     87.5433 met      116.8299 met     104.6998 met     127.541 met      96.0807 met
+loadstep_undershoot_stretch  at most 120 mV                   210.1459 MISSED  130.745 MISSED   189.1485 MISSED  147.366 MISSED   195.5596 MISSED  142.7285 MISSED
+gate_slew_ratio              at most 1.5                      1.4968 met       1.157 met        1.4869 met       1.4125 met       1.5222 MISSED    1.279 met
+phase_margin                 at least 45 deg                  77.2461 met      71.0027 met      76.1682 met      74.5612 met      77.7477 met      73.0312 met
+pgood_rise                   at least 92, at most 94 %        93.0814 met      93.0631 met      93.1023 met      93.0687 met      93.1008 met      93.0547 met
+pgood_hysteresis             at least 1.5, at most 2.5 %      2.15425 met      2.15917 met      2.13533 met      2.16825 met      2.15667 met      2.15175 met
+light_load_ringing           at most 0.3                      0.2402 met       0.1406 met       0.2971 met       0 met            0.1981 met       0.1893 met
+phase_margin_over_load       at least 45 deg                  61.3821 met      58.465 met       53.0639 met      62.9416 met      57.7147 met      64.849 met
+wakeup_time_ss_hot           at most 2 us                     1.6396 met       0.944 met        1.1825 met       1.3832 met       1.3202 met       1.2993 met
+loadstep_undershoot_ss_hot   at most 200 mV                   210.1459 MISSED  185.4945 met     189.1485 met     205.5479 MISSED  195.5596 met     198.373 met
+bias_block_startup           at most 1 us                     0.043296 met     0 met            0 met            0 met            0 met            0 met
+bias_rdy                     at most 300 ns                   310.331 MISSED   74.684 met       275.757 met      90.677 met       135.678 met      173.671 met
+bias_rdy_hot                 at most 300 ns                   310.331 MISSED   177.578 met      275.757 met      180.865 met      135.678 met      320.524 MISSED
+bias_enhv_on                 at least 0.9                     1 met            1 met            1 met            1 met            1 met            1 met
+bias_enhv_off                at most 0.1                      2.143e-08 met    1.74318e-09 met  1.23652e-07 met  2.82438e-10 met  1.23598e-07 met  2.82508e-10 met
+bias_enhv_no_vdd_lo          at most 0.1                      0.0324211 met    0.04518 met      0.0298447 met    0.0453416 met    0.0254982 met    0.0538345 met
+bias_enhv_vdd_lo_lost        at most 0.1                      4.05453e-09 met  8.75372e-10 met  1.66654e-08 met  1.47184e-10 met  1.66466e-08 met  1.47186e-10 met
+bias_powerdown               at most 0.5 uA                   0.0845038 met    0.289664 met     0.0688972 met    0.32116 met      0.19008 met      0.117021 met
+===========================  ===============================  ===============  ===============  ===============  ===============  ===============  ===============
+
+What missed:
+
+* The load-step dip at ss, 2.7 V and 105 C is 210.1 mV, 10.1 mV over the
+  limit, and 205.5 mV at ss, 3.3 V and 105 C. The slow devices at 105 C give
+  the weakest replica pull-down, and the narrower replica loads that the
+  extracted core's 3 mA margin needed took 3.4 mV more (design notes). The
+  case is the project row ``loadstep_undershoot_ss_hot``, listed in
+  ``signoff/pending``.
+* rdy takes 310 ns at ss_hot and 321 ns at ss, 2.7 V, 105 C with bcs
+  passives, against 300 ns. The rdy detector is unchanged since the first
+  cut. The case is the project row ``bias_rdy_hot``, listed in
+  ``signoff/pending``.
+
+The light-load ring at ff, 2.7 V and 105 C (0.302 on the schematic before the
+core was drawn) reads 0.297 on the extracted core, and the 3 mA loop-gain run
+there, which had no operating point, now gives 53.1 deg.
+
+Earlier run, schematic
+----------------------
+
 Schematic, every block in transistors with estimated wire loads, the
-released circuit (commit 7c19b7c, run from commit 9fd7aff), ``make crossings
+circuit released before the core was drawn (commit 7c19b7c, run from commit 9fd7aff), ``make crossings
 JOBS=8``. The project rows held at 105 C on ss_cold (``wakeup_time_ss_hot``,
 ``loadstep_undershoot_ss_hot``, ``bias_rdy_hot``) take 105 C at every
 crossing here, so at ss_cold_high and ss_cold_bcs they read ss at 3.3 V and
@@ -132,8 +191,34 @@ signoff takes a statistic only from one value a sample, and this bench prints
 each figure once for each of its cases, so ``scripts/sample_summary.py`` gives
 the mean and sigma of each case from the samples' own output.
 
-Schematic, ss_cold, 30 samples, the released circuit (commit 7c19b7c, run
-from commit 9fd7aff), ``make wake-mismatch JOBS=8``. Every sample finished and
+Extracted core, ss_cold, 30 samples, the circuit of commit 6b07185,
+``make wake-mismatch JOBS=8``. Every sample finished and both mismatch rows
+were met. The slowest wake-up was 1.817 us (from 0 V) and the highest
+overshoot 0.0097% (vin ramp). In the vin-ramp case every sample regulated,
+which checks the start_flag capacitor added for the drawn core (design
+notes). The nominal run of the same call gave 1.25 us.
+
+=========  =============  =======  =========  ========  ======  ========
+Case       Figure         Samples  Mean       Sigma     Least   Greatest
+=========  =============  =======  =========  ========  ======  ========
+wake_zero  vout_v         30       1.2        0.00142   1.197   1.203
+wake_zero  wake_us        30       1.287      0.116     1.202   1.817
+wake_zero  overshoot_pct  30       0.00039    0.000514  0.0001  0.0029
+wake_half  vout_v         30       1.2        0.00142   1.197   1.203
+wake_half  wake_us        30       1.282      0.124     1.188   1.812
+wake_half  overshoot_pct  30       0.0007433  0.00118   0.0001  0.0043
+wake_ramp  vout_v         30       1.201      0.00141   1.197   1.204
+wake_ramp  overshoot_pct  30       0.001527   0.00265   0       0.0097
+=========  =============  =======  =========  ========  ======  ========
+
+The mean plus three sigma of the wake-up from 0 V is 1.64 us. Sample 26 sits
+well above the others (1.817 us, the next is 1.449 us), so the distribution
+has a tail that 30 samples only hint at. It is not traced yet.
+
+The earlier run on the schematic, before the core was drawn:
+
+Schematic, ss_cold, 30 samples, the circuit released before the core was
+drawn (commit 7c19b7c, run from commit 9fd7aff), ``make wake-mismatch JOBS=8``. Every sample finished and
 both mismatch rows were met: the slowest wake-up was 1.643 us (from 0 V) and
 the highest overshoot 0.026% (vin ramp). The nominal run of the same call
 gave 1.39 us.

@@ -50,78 +50,91 @@ The divider and the comparator stay schematics.
 
 ## Results
 
-From `signoff run signoff/patro.toml` on the schematic (every block in
-transistors, leaf cells with estimated wire loads) at commit 7c19b7c, the last
-circuit change. The clean-clone CI run of commit 07465de (`.ci/run`, 666 s on
-8 cores) gave the same figures. The worst value over the corners tt, ss_cold and ff_hot is
-given. No figure comes from an extracted layout or a model yet.
+From the clean-clone CI run of commit 6b07185 (`.ci/run` with an empty HOME,
+1388 s on 8 cores, exit 0, last lines `SIGNOFF OPEN patro` and `SIGNOFF PASS
+patro_core`). The worst value over the corners tt, ss_cold and ff_hot is
+given. The regulator's benches ran the extracted core (Magic, capacitance
+only) with the divider and comparator as schematics; the bias, pgood and gmf
+benches ran the leaf schematics. Sign-off's table for a configuration of kind
+models says "met on the schematic" for every row, so the Source column below
+says what each bench actually simulated.
 
-| Row | Limit | Worst (schematic) | Where | Status |
-| --- | --- | --- | --- | --- |
-| Settled output after wake-up, 1 mA | 1.164 to 1.236 V | 1.2031 V | ff_hot | met |
-| Wake-up, enable to 2% of final, 1 mA | 2 us or less | 1.39 us | ss_cold | met |
-| Wake-up overshoot | 5% or less | 0.17% | ff_hot | met |
-| Load step 1 to 10 mA and back, largest dip after either edge | 200 mV or less | 184 mV | ff_hot | met |
-| Load step 1 to 10 mA and back, largest rise after either edge | 200 mV or less | 114 mV | ff_hot | met |
-| Phase margin at 0.1 and 10 mA | 45 deg or more | 63.8 deg | ff_hot, 10 mA | met |
-| Bias start-up from a zero state | 1 us or less | 0.19 us | ss_cold | met |
-| Output accuracy over 0.1 to 10 mA, mean plus 3 sigma of 30 samples | 1.236 V or less | 1.2229 V | tt, 105 C, 3.3 V | met |
-| Output accuracy over 0.1 to 10 mA, mean minus 3 sigma of 30 samples | 1.164 V or more | 1.1948 V | tt, -40 C, 2.7 V | met |
-| Supply rejection at 100 kHz, 10 mA | 25 dB or more | 63.9 dB | ss_cold | met |
-| Quiescent current at 0.1 mA | 120 uA or less | 38.0 uA | tt | met |
-| Power-down input current | 5 uA or less | 0.26 uA | ff_hot | met |
-| Power-good rising threshold | 92 to 94% | 93.12% | ff_hot | met |
-| Power-good hysteresis | 1.5 to 2.5% | 2.17% | ss_cold | met |
-| Model against transistors, undershoot | 25 mV or less | no model yet | | open |
+| Row | Limit | Worst | Where | Source | Status |
+| --- | --- | --- | --- | --- | --- |
+| Settled output after wake-up, 1 mA | 1.164 to 1.236 V | 1.2026 V | ff_hot | extracted core | met |
+| Wake-up, enable to 2% of final, 1 mA | 2 us or less | 1.25 us | ss_cold | extracted core | met |
+| Wake-up overshoot | 5% or less | 0.15% | ff_hot | extracted core | met |
+| Load step 1 to 10 mA and back, largest dip after either edge | 200 mV or less | 185.5 mV | ff_hot | extracted core | met |
+| Load step 1 to 10 mA and back, largest rise after either edge | 200 mV or less | 114.6 mV | ff_hot | extracted core | met |
+| Phase margin at 0.1 and 10 mA | 45 deg or more | 69.4 deg | ff_hot, 10 mA | extracted core | met |
+| Phase margin at 0.1 and 10 mA, core configuration | 45 deg or more | 54.3 deg | ff_hot, 10 mA | extracted core | met |
+| Bias start-up from a zero state | 1 us or less | 0.53 us | ss_cold | extracted core | met |
+| Output accuracy over 0.1 to 10 mA, mean plus 3 sigma of 30 samples | 1.236 V or less | 1.2216 V | tt, 105 C, 3.3 V | extracted core | met |
+| Output accuracy over 0.1 to 10 mA, mean minus 3 sigma of 30 samples | 1.164 V or more | 1.1962 V | tt, -40 C, 2.7 V | extracted core | met |
+| Supply rejection at 100 kHz, 10 mA | 25 dB or more | 61.4 dB | ss_cold | extracted core | met |
+| Quiescent current at 0.1 mA | 120 uA or less | 37.6 uA | tt | extracted core | met |
+| Power-down input current | 5 uA or less | 0.25 uA | ff_hot | extracted core | met |
+| Power-good rising threshold | 92 to 94% | 93.12% | ff_hot | schematic | met |
+| Power-good hysteresis | 1.5 to 2.5% | 2.17% | ss_cold | schematic | met |
+| Model against transistors, undershoot | 25 mV or less | no model yet | | | open |
+| Core area (bounding box) | reported | 58,161 um2 | | layout | |
+
+The core configuration (`signoff/patro_core.toml`) also passes the kit's DRC
+with zero errors and the LVS match, and its planted fault is caught.
 
 Rows of the project's own, same run:
 
-| Row | Limit | Worst (schematic) | Where | Status |
-| --- | --- | --- | --- | --- |
-| Phase margin at 0.1, 0.3, 1, 3 and 10 mA | 45 deg or more | 50.3 deg | ff_hot, 3 mA | met |
-| Light-load ringing, 0.1 to 0.2 mA | 0.3 or less | 0.294 | ff_hot | met |
-| Wake-up after 0.2, 1, 5 and 20 us off | 2 us or less | 1.52 us | ss_cold, 0.2 us off | met |
-| Overshoot after 0.2, 1, 5 and 20 us off | 5% or less | 0.004% | tt | met |
-| Power-good rising threshold, 30 samples, 3 sigma | 92 to 94% | 92.67 to 93.43% | tt | met |
-| Power-good hysteresis, 30 samples, 3 sigma | 1.5 to 2.5% | 2.12 to 2.20% | tt | met |
-| gmf/gm1 at 0.1, 1 and 10 mA | 0.7 to 1.4 | 1.40 to 2.01 (tt), 1.56 to 1.88 (ss_cold), no value on ff_hot | | open |
-| Loop-open sweep, one operating point | 1 mV or less | 0.37 mV (tt), no operating point on ss_cold | | open |
+| Row | Limit | Worst | Where | Source | Status |
+| --- | --- | --- | --- | --- | --- |
+| Phase margin at 0.1, 0.3, 1, 3 and 10 mA | 45 deg or more | 50.4 deg | ff_hot, 3 mA | extracted core | met |
+| Light-load ringing, 0.1 to 0.2 mA | 0.3 or less | 0.294 | ff_hot | extracted core | met |
+| Wake-up at ss, 2.7 V, 105 C | 2 us or less | 1.64 us | | extracted core | met |
+| Load-step dip at ss, 2.7 V, 105 C | 200 mV or less | 210.1 mV | | extracted core | open |
+| Wake-up after 0.2, 1, 5 and 20 us off | 2 us or less | 1.36 us | ss_cold, 0.2 us off | extracted core | met |
+| Overshoot after 0.2, 1, 5 and 20 us off | 5% or less | 0.003% | ff_hot | extracted core | met |
+| Loop-open sweep, one operating point | 1 mV or less | 0.000012 mV | tt | extracted core | met |
+| Power-good rising threshold, 30 samples, 3 sigma | 92 to 94% | 92.76 to 93.45% | tt | schematic | met |
+| Power-good hysteresis, 30 samples, 3 sigma | 1.5 to 2.5% | 2.10 to 2.22% | tt | schematic | met |
+| en to rdy, ss at 2.7 V and 105 C | 300 ns or less | 310 ns | | schematic | open |
+| gmf/gm1 at 0.1, 1 and 10 mA | 0.7 to 1.4 | no operating point at 0.1 and 1 mA | | schematic | open |
 
 The stretch rows are printed and gate nothing: the gate slew ratio is met
-(1.38 at worst, limit 1.5) and the 120 mV undershoot is missed (184 mV). The
-other project rows (pgood during the vin ramp and without vin, output in
+(1.47 at worst, limit 1.5) and the 120 mV undershoot is missed (185.5 mV).
+The other project rows (pgood during the vin ramp and without vin, output in
 power-down, the level shifter at both supply ends, the bias block alone) are
 all met. `build/signoff/patro/spec/table.md` of a run has every figure.
 
 The gmf row is the one that says whether the technique's zero cancellation
-(gmf = gm1) is in the circuit. The released amplifier keeps gmf at 1.4 to 2
-times gm1, because every version with gmf near gm1 missed the ff_hot load
-step (the design notes and `doc/attempts/` give the three attempts). The
-phase margins above are measured on the circuit as it is, so the loop is
-stable with the doublet that this leaves. In seven of the fifteen loopgain
-runs (on every corner) and in the tt psrr run the operating point converges
-only through ngspice's transient fallback, which sign-off prints as a note.
-Both benches measure only when vout regulates at the operating point.
+(gmf = gm1) is in the circuit. Before the core was drawn the amplifier kept
+gmf at 1.4 to 2 times gm1, because every version with gmf near gm1 missed the
+ff_hot load step (the design notes and `doc/attempts/` give the three
+attempts). Since the leaves took the layout's finger counts, the gmf bench
+finds no regulating operating point at 0.1 and 1 mA, so the row has no value
+at all. The phase margins above are measured on the circuit as it is. In
+some loopgain runs the operating point converges only through ngspice's
+transient fallback, which sign-off prints as a note; the bench measures only
+when vout regulates at the operating point.
 
 The accuracy rows run 30 fixed-seed mismatch samples at each of -40 and 105 C
-and 2.7 and 3.3 V on the typical process. At 105 C the output sits up to
-11 mV high at 0.1 mA (nominal sample), the largest systematic error of the
-regulator (design notes, light-load ring on ff_hot).
+and 2.7 and 3.3 V on the typical process.
 
 ![Wake-up at tt](doc/plots/wakeup.png)
 
 ![Load step at tt](doc/plots/loadstep.png)
 
-Both plots are from `make sim` at tt on the schematic, at the same circuit.
+Both plots are drawn by `scripts/plot_main.py` from the tt runs of the CI
+sign-off named above (extracted core). `make sim` draws the same plots into
+`build/plots/` from its own runs.
 
 The crossings of the specification's ranges that CI does not run (ss at
-105 C, ff at -40 C, ff at 2.7 V, ss at 3.3 V, passives against devices) and a
-30-sample wake-up run on ss_cold are recorded in `doc/crossings.rst`. Three
-cases miss there and stay open: the load-step dip at ss, 2.7 V and 105 C
-(206.7 mV against 200 mV), rdy at 310 ns against 300 ns at the same
-crossing, and the light-load ring at ff, 2.7 V and 105 C (0.302 against
-0.3). The wake-up at ss, 2.7 V and 105 C takes 1.50 us, and the slowest of 30
-mismatch samples on ss_cold 1.64 us.
+105 C, ff at -40 C, ff at 2.7 V, ss at 3.3 V, passives against devices) were
+run on the extracted core with `make crossings` at the circuit of the CI run
+above, and are recorded in `doc/crossings.rst` with the earlier schematic
+run. Two cases miss there and stay open: the load-step dip at ss and 105 C
+(210.1 mV at 2.7 V, 205.5 mV at 3.3 V) and rdy at ss, 2.7 V and 105 C (310 ns,
+321 ns with bcs passives, against 300 ns). With 30 mismatch samples on ss_cold
+(`make wake-mismatch`, extracted core) every wake-up is met, the slowest at
+1.82 us.
 
 ## Layout
 
@@ -129,8 +142,9 @@ The core is one cell, `patro_core`, drawn by `layout/patro_core.tcl`, which
 Magic runs in batch (`make layout`, GDS in `build/layout/`). The pass device
 lies along the bottom as one row of 150 fingers of 9.2 um at L = 0.5 um. Its
 sense copies (MS, MBS, MQS, MKS) sit at the centre of the row between dummy
-fingers, an n-well tie row runs under the whole array, and the vin and vout
-straps run on Metal2 to Metal5 at either end. The bias is at the upper left
+fingers, and an n-well tie row runs under the whole array. The vin strap runs
+below the row and the vout strap above it, each about 10 um tall on Metal2
+to Metal5, with vin leaving at the left end and vout at the right. The bias is at the upper left
 and the amplifier at the upper right, with Cm and Cf as five cap_cmim units
 each above its devices. The input pair and its replicas form one
 common-centroid array of 9.6 um units with dummies at the ends, the mirrors,
@@ -196,9 +210,10 @@ number of cores.
 | --- | --- |
 | `xschem/` | Leaf cells. patro_bias, patro_ea, patro_pass and patro_pgood are drawn schematics; the divider's 80-unit string is regular, so `patro_fbdiv.py` types out `patro_fbdiv.sch` and `.sym` (generated, edit the script) |
 | `spice/` | Hand-written levels above the leaf cells: `patro_core.spice`, `patro.spice` |
+| `layout/` | `patro_core.tcl`, the Magic script that draws the core (pass device, bias and amplifier parts, the channel between them, the ports) |
 | `benches/` | ngspice decks, one per bench of the sign-off configuration |
 | `scripts/` | Measurements that the benches' post steps run, and plots |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (`patro.toml` for the regulator, `patro_core.toml` for the drawn core), the locked limits and the pending list |
 | `crossings/` | Configuration of the crossings run, outside CI |
 | `tests/` | pytest tests, their inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | Design review table, design notes, crossings results, attempt records of open rows, plots |
