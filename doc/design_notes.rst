@@ -524,5 +524,8 @@ gmf bench without an operating point at 0.1 and 1 mA on tt (open)
   a regulating operating point at 0.1 and 1 mA (vout at 3.0 and 2.8 V; 10 mA
   is found). The same deck with the core instantiated as before fails the
   same way, so it is the operating-point search, not the bench's new form.
-  A nodeset of vg at 2.3 V did not help. The gmf rows were pending before and
-  stay pending.
+  A nodeset of vg at 2.3 V did not help at tt and is kept. In the CI runs of
+  the drawn core (commits 6b07185 and b6eec38) ff_hot now finds every
+  operating point (gmf/gm1 1.47 to 1.95), tt fails the operating point
+  outright and ss_cold lands at 0.06 V at 0.1 mA. The gmf rows were pending
+  before and stay pending.

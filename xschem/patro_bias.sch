@@ -74,11 +74,11 @@ N 870 -200 1000 -200 {lab=rsrc}
 N 1000 -200 1000 -130 {lab=rsrc}
 C {lab_pin.sym} 1000 -200 0 1 {name=l14 lab=rsrc}
 C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=R1 w=1e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value="expr_eng( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
-N 1000 -70 1000 -30 {}
+N 1000 -70 1000 -30 {lab=rmid1}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=1e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value="expr_eng( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
-N 1000 30 1000 70 {}
+N 1000 30 1000 70 {lab=rmid2}
 C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=R3 w=1e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value="expr_eng( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
-N 1000 130 1000 170 {}
+N 1000 130 1000 170 {lab=rmid3}
 C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=R4 w=1e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value="expr_eng( ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m )"}
 N 1000 230 1000 700 {}
 T {10.9 kOhm each, 43.6 kOhm
@@ -492,3 +492,14 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 7300 -200 0 0 {name=MNB2 l=0.6u w=4u ng=1 m=1 mod
 C {lab_pin.sym} 7280 -200 0 0 {name=l143 lab=lo_ok}
 C {lab_pin.sym} 7320 -200 0 1 {name=l144 lab=vss}
 N 7320 -170 7320 700 {}
+C {lab_pin.sym} 2020 -590 0 1 {name=l300 lab=start_mid}
+C {lab_pin.sym} 2620 -590 0 1 {name=l301 lab=sense_mid}
+C {lab_pin.sym} 3020 -590 0 1 {name=l302 lab=flag_mid}
+C {lab_pin.sym} 3820 -270 0 1 {name=l303 lab=off_mid}
+C {lab_pin.sym} 4220 -270 0 1 {name=l304 lab=rdy_mid1}
+C {lab_pin.sym} 4220 -170 0 1 {name=l305 lab=rdy_mid2}
+C {lab_pin.sym} 6720 -590 0 1 {name=l306 lab=en_mid}
+C {lab_pin.sym} 7320 -270 0 1 {name=l307 lab=enb_mid}
+C {lab_pin.sym} 1000 -70 0 1 {name=l320 lab=rmid1}
+C {lab_pin.sym} 1000 30 0 1 {name=l321 lab=rmid2}
+C {lab_pin.sym} 1000 130 0 1 {name=l322 lab=rmid3}

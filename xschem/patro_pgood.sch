@@ -259,3 +259,11 @@ C {sg13g2_pr/cap_cpara.sym} 3800 0 0 0 {name=CWPGOOD model=cparasitic C=5f spice
 C {lab_pin.sym} 3800 -30 0 1 {name=l64 lab=pgood}
 N 3800 30 3800 600 {}
 T {pgood route} 3810 10 0 0 0.12 0.12 {}
+C {lab_pin.sym} 600 -470 0 1 {name=l300 lab=pgr1}
+C {lab_pin.sym} 600 -390 0 1 {name=l301 lab=pgr2}
+C {lab_pin.sym} 600 -310 0 1 {name=l302 lab=pgr3}
+C {lab_pin.sym} 600 -230 0 1 {name=l303 lab=pgr4}
+C {lab_pin.sym} 600 -150 0 1 {name=l304 lab=pgr5}
+C {lab_pin.sym} 2220 -270 0 1 {name=l305 lab=stack1}
+C {lab_pin.sym} 2220 -170 0 1 {name=l306 lab=stack2}
+C {lab_pin.sym} 3120 -270 0 1 {name=l307 lab=stacklo}

@@ -96,7 +96,7 @@ Rows of the project's own, same run:
 | Power-good rising threshold, 30 samples, 3 sigma | 92 to 94% | 92.76 to 93.45% | tt | schematic | met |
 | Power-good hysteresis, 30 samples, 3 sigma | 1.5 to 2.5% | 2.10 to 2.22% | tt | schematic | met |
 | en to rdy, ss at 2.7 V and 105 C | 300 ns or less | 310 ns | | schematic | open |
-| gmf/gm1 at 0.1, 1 and 10 mA | 0.7 to 1.4 | no operating point at 0.1 and 1 mA | | schematic | open |
+| gmf/gm1 at 0.1, 1 and 10 mA | 0.7 to 1.4 | 1.47 to 1.95 on ff_hot; no value on tt and ss_cold | ff_hot, 10 mA | schematic | open |
 
 The stretch rows are printed and gate nothing: the gate slew ratio is met
 (1.47 at worst, limit 1.5) and the 120 mV undershoot is missed (185.5 mV).
@@ -109,8 +109,8 @@ The gmf row is the one that says whether the technique's zero cancellation
 gmf at 1.4 to 2 times gm1, because every version with gmf near gm1 missed the
 ff_hot load step (the design notes and `doc/attempts/` give the three
 attempts). Since the leaves took the layout's finger counts, the gmf bench
-finds no regulating operating point at 0.1 and 1 mA, so the row has no value
-at all. The phase margins above are measured on the circuit as it is. In
+reads 1.47 to 1.95 on ff_hot, while on tt the operating point fails outright
+and on ss_cold it lands at 0.06 V at 0.1 mA, so those corners give no value. The phase margins above are measured on the circuit as it is. In
 some loopgain runs the operating point converges only through ngspice's
 transient fallback, which sign-off prints as a note; the bench measures only
 when vout regulates at the operating point.
