@@ -14,6 +14,7 @@ CORE_SCHEMATIC := build/core/patro_core.spice
 CORE_GDS := build/layout/patro_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
+MODEL_OSDI := build/model/patro.osdi
 SIM := build/sim
 JOBS ?= 2
 
@@ -22,7 +23,15 @@ CROSSING_CONFIG := crossings/patro_crossings.toml
 CROSSINGS := ss_hot ff_cold ff_hot_low ss_cold_high ff_hot_wcs ss_cold_bcs
 CROSSING_BENCHES := bias wakeup loadstep loopgain pgood
 
-.PHONY: all build layout layout-plot schematics check-schematics sim test check crossings wake-mismatch clean
+# Load train and enable sequences on the Verilog-A model, run outside CI.
+# FITS holds fit_CORNER/spec/model/CORNER/model_params.json for each corner.
+SEQUENCE_CORNERS := tt ss_cold ff_hot
+SEQUENCES := build/sequences
+MODEL_SOURCE ?= model/patro.va
+FITS ?= $(SEQUENCES)
+
+.PHONY: all build model layout layout-plot schematics check-schematics sim test check crossings wake-mismatch \
+	datasheet sequences sequence-fits sequence-runs clean
 
 all: build
 
@@ -31,12 +40,19 @@ all: build
 schematics:
 	$(PYTHON) xschem/patro_fbdiv.py
 
-build: $(NETLISTS) $(CORE_SCHEMATIC) $(CORE_GDS)
+build: $(NETLISTS) $(CORE_SCHEMATIC) $(CORE_GDS) $(MODEL_OSDI)
 
 # The core's schematic for LVS and for the schematic runs: its three leaves and the level above
 $(CORE_SCHEMATIC): $(CORE_LEAVES:%=build/xschem/%.spice) spice/patro_core.spice
 	@mkdir -p build/core
 	cat $^ > $@
+
+# The Verilog-A model. The model bench compiles its own copy in each run folder.
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/patro.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # The drawn core, from the one Magic script
 layout: $(CORE_GDS)
@@ -109,6 +125,60 @@ wake-mismatch: build
 	status=$$?; cat build/crossings/wake_mismatch.rst; \
 	$(PYTHON) scripts/sample_summary.py build/crossings/wake_mismatch/spec/wakeup 30 || status=1; \
 	exit $$status
+
+# Datasheet from a sign-off run folder. RUN_NAME names the run in the text, for
+# example "signoff run of commit 5b71e77". The psrr and pgood curves can come
+# from runs of their own (PSRR_RUN, PGOOD_RUN with their names and commands).
+RUN ?= build/signoff/patro
+RUN_NAME ?=
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+RUN_COMMAND ?= signoff run signoff/patro.toml
+PSRR_RUN ?= $(RUN)
+PSRR_NAME ?= $(RUN_NAME)
+PSRR_COMMAND ?= $(RUN_COMMAND)
+PGOOD_RUN ?= $(RUN)
+PGOOD_NAME ?= $(RUN_NAME)
+PGOOD_COMMAND ?= $(RUN_COMMAND)
+
+datasheet: $(CORE_GDS)
+	@test -n "$(RUN_NAME)" || { echo "datasheet: RUN_NAME is not set"; exit 1; }
+	@test -n "$(RUN_COMMIT)" || { echo "datasheet: RUN_COMMIT is not set"; exit 1; }
+	@test -d "$(RUN)/spec" || { echo "datasheet: no sign-off run folder at $(RUN)"; exit 1; }
+	$(PYTHON_EXE) scripts/plot_layout.py $(CORE_GDS) doc/plots/layout.png
+	$(PYTHON) scripts/plot_main.py $(RUN)/spec/wakeup/tt $(RUN)/spec/loadstep/tt doc/plots
+	$(PYTHON) scripts/plot_curves.py $(RUN)/spec/loopgain $(PSRR_RUN)/spec/psrr/tt $(PGOOD_RUN)/spec/pgood/tt doc/plots
+	$(PYTHON) scripts/datasheet.py $(RUN) --name "$(RUN_NAME)" --commit "$(RUN_COMMIT)" --command "$(RUN_COMMAND)" \
+		--curve psrr $(PSRR_RUN) "$(PSRR_NAME)" "$(PSRR_COMMAND)" \
+		--curve pgood $(PGOOD_RUN) "$(PGOOD_NAME)" "$(PGOOD_COMMAND)"
+
+# Fits of the model at each corner, then the train and sequences on it
+sequences: build
+	$(MAKE) --no-print-directory sequence-fits
+	$(MAKE) --no-print-directory sequence-runs
+
+# The model bench at each corner. A missed row is listed; a failed run fails the target.
+sequence-fits: build
+	@mkdir -p $(SEQUENCES)
+	for corner in $(SEQUENCE_CORNERS); do \
+		rm -rf $(SEQUENCES)/fit_$$corner; \
+		$(SIGNOFF) sim signoff/patro.toml model --corner $$corner --samples 0 -j $(JOBS) \
+			--out $(SEQUENCES)/fit_$$corner > $(SEQUENCES)/fit_$$corner.log 2>&1; \
+		cat $(SEQUENCES)/fit_$$corner.log; \
+	done
+	$(PYTHON) scripts/crossings_table.py $(SEQUENCE_CORNERS:%=$(SEQUENCES)/fit_%.log) > $(SEQUENCES)/fit.rst; \
+	status=$$?; cat $(SEQUENCES)/fit.rst; exit $$status
+
+# Train and sequences at each corner from the fitted parameters, then the table and the plot
+sequence-runs:
+	@mkdir -p $(SEQUENCES)
+	for corner in $(SEQUENCE_CORNERS); do \
+		$(PYTHON) scripts/sequences.py run --model $(MODEL_SOURCE) \
+			--params $(FITS)/fit_$$corner/spec/model/$$corner/model_params.json \
+			--corner $$corner --out $(SEQUENCES)/$$corner -j $(JOBS) || exit 1; \
+	done
+	$(PYTHON) scripts/sequences.py table $(SEQUENCE_CORNERS:%=$(SEQUENCES)/%) > $(SEQUENCES)/table.rst
+	$(PYTHON) scripts/sequences.py plot $(SEQUENCES)/tt $(SEQUENCES)/sequences.png
+	cat $(SEQUENCES)/table.rst
 
 clean:
 	rm -rf build

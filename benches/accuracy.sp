@@ -19,7 +19,7 @@ X1 vin 0 vout vref en vdd_lo pgood patro
 
 .control
 save vout
-tran 10n 16u
+tran 100n 16u
 meas tran v_light avg v(vout) from=9.6u to=9.95u
 meas tran v_mid avg v(vout) from=12.6u to=12.95u
 meas tran v_heavy avg v(vout) from=15.6u to=15.95u

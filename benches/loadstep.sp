@@ -26,7 +26,7 @@ option numdgt=7
 save vout ctl x1.xcore.vg
 
 * enable, settle at 1 mA, then the main step
-tran 1n 11u
+tran 2n 11u
 let vg = v(x1.xcore.vg)
 let iload = 1m*v(ctl)
 wrdata loadstep.dat vout vg iload
@@ -36,7 +36,7 @@ alterparam i1=0.1
 alterparam i2=0.2
 alterparam thold=4u
 reset
-tran 1n 9.5u
+tran 2n 9.5u
 let vg = v(x1.xcore.vg)
 let iload = 1m*v(ctl)
 wrdata lightstep.dat vout vg iload

@@ -75,6 +75,12 @@ if half > 0 and pgood_before < half and pgood_top > half and pgood_end < half an
 else
   echo "pgood: no thresholds, before $&pgood_before top $&pgood_top end $&pgood_end edges $&edges"
 end
+
+* ramp and output for the datasheet
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata pgood.dat vout pgood
 .endc
 
 .end

@@ -24,6 +24,12 @@ if vout_op > 1.1 and vout_op < 1.3
   ac dec 20 1k 10meg
   let rejection = -db(v(vout)/v(sup))
   meas ac psrr_db find rejection at=100k
+
+  * rejection curve for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=7
+  wrdata psrr.dat rejection
 else
   echo "psrr: vout is not regulating at the operating point"
 end

@@ -28,13 +28,13 @@ option numdgt=7
 save vout en vin
 
 * from 0 V
-tran 1n 4u
+tran 2n 4u
 wrdata wake_zero.dat vout en
 
 * from a half-charged output
 alterparam v0=0.6
 reset
-tran 1n 4u
+tran 2n 4u
 wrdata wake_half.dat vout en
 
 * en high while vin ramps up

@@ -234,6 +234,20 @@ Accuracy runs taking 60% of CI
   0.1 mV at the four conditions (nominal sample, tt) and each run takes a
   third of the time.
 
+CI over its time budget with the extracted core
+  The CI runs of the drawn core took 23 to 27 minutes, about 160 CPU minutes
+  of them in the regulator's sign-off, before the model bench and its fault
+  were added. The load-step and wake-up decks printed every 1 ns, which capped
+  the time step of the extracted core at 1 ns, and the accuracy deck's 10 ns
+  did the same over 16 us. Fix: a 2 ns step in the load-step and wake-up
+  decks and 100 ns in the accuracy deck. In ``signoff sim`` runs of commit
+  5b71e77 with the change (extracted core) the ff_hot load step took 93 s
+  instead of about 270 s, with the dip at 185.28 mV against 185.49 mV; the
+  ss_cold wake-up took 123 s instead of about 240 s and moved by 0.5 ns; the
+  nominal accuracy run at tt, -40 C and 2.7 V gave the same three outputs to
+  0.1 mV in three quarters of the time. A 5 ns step lowered the dip by
+  2.8 mV, so it was not used.
+
 Loop-open sweep without an operating point on ss_cold (closed)
   After the loop redesign the first point of the loopopen sweep (pass device
   off) no longer converged on ss_cold. gmin and source stepping failed and

@@ -12,6 +12,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 import patro_measure as measure
+import run_source
+
+
+def title(folder):
+    try:
+        return f"{run_source.folder_label(folder)}, {run_source.corner(folder)}"
+    except run_source.SourceError as error:
+        raise measure.MeasureError(str(error)) from None
 
 
 def wakeup(folder, out):
@@ -22,7 +30,7 @@ def wakeup(folder, out):
     axis.axhspan(1.2 * 0.98, 1.2 * 1.02, color="0.9", label="2% of 1.2 V")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout (V)")
-    axis.set_title("Wake-up at 1 mA, 200 pF (extracted core, tt)")
+    axis.set_title(title(folder))
     axis.legend(loc="lower right")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -36,7 +44,7 @@ def loadstep(folder, out):
     time = data["time"] * 1e6
     top.plot(time, data["vout"])
     top.set_ylabel("vout (V)")
-    top.set_title("Load step 1 to 10 mA and back, 100 ns edges (extracted core, tt)")
+    top.set_title(title(folder))
     top.grid(True, alpha=0.3)
     bottom.plot(time, data["iload"] * 1e3, color="C1")
     bottom.set_ylabel("load (mA)")

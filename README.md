@@ -202,7 +202,9 @@ Two longer runs stay outside CI and have their results recorded in
 `doc/crossings.rst`: `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges, and `make wake-mismatch` runs the
 wake-up with 30 mismatch samples on ss_cold. Both take `JOBS=N` for the
-number of cores.
+number of cores. `make sequences` fits the Verilog-A model at each corner and
+runs it through a train of 1,000 load steps and duty-cycled enable sequences
+of the lane, which are too long for the transistors (`doc/sequences.rst`).
 
 ## Layout of the repository
 
@@ -216,7 +218,7 @@ number of cores.
 | `signoff/` | Sign-off configurations (`patro.toml` for the regulator, `patro_core.toml` for the drawn core), the locked limits and the pending list |
 | `crossings/` | Configuration of the crossings run, outside CI |
 | `tests/` | pytest tests, their inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | Design review table, design notes, crossings results, attempt records of open rows, plots |
+| `doc/` | Design review table, design notes, crossings results, model sequence runs, attempt records of open rows, plots |
 
 The leaf cells are netlisted into `build/xschem/`, and every run writes below
 `build/`.
