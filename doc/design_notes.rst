@@ -543,3 +543,50 @@ gmf bench without an operating point at 0.1 and 1 mA on tt (open)
   operating point (gmf/gm1 1.47 to 1.95), tt fails the operating point
   outright and ss_cold lands at 0.06 V at 0.1 mA. The gmf rows were pending
   before and stay pending.
+
+Model
+-----
+
+The Verilog-A model (``model/patro.va``) takes every parameter from block
+runs at the corner (``benches/model/``, fitted by ``scripts/model_fit.py``)
+and is compared with the regulator over the extracted core in the same
+1 to 10 mA step. Figures are from ``signoff sim signoff/patro.toml model``
+at the named corner.
+
+Pass-device law off by 3% at 1 to 3 mA
+  A plain square law on a softplus overdrive missed the pass device's
+  current by up to 3% between 1 and 3 mA, worth about 20 mV of dip. Fix: the
+  overdrive exponent is fitted over the saturated range from 50 uA to 30 mA,
+  which brings the error under 1%.
+
+Model's pull-down ahead of the transistors
+  Fitted on DC curves alone, the model's gate pull-down led the transistors
+  by 5 to 8 ns and dipped 123 mV at tt against 163 mV. Fix: first-order lags
+  of stage 1 and the feedforward from a 50 mV fb step, and the shift of vr
+  that a gate step couples in through MQ, which holds back the second stage.
+  A lag taken from a slower fb ramp (150 mV in 50 ns) came out at 0.8 ns and
+  was dropped.
+
+Fits failing on ff_hot (attempts 1 and 2)
+  At 0.3 mA on ff_hot the second stage turns over beyond 0.25 V of V1, and
+  the feedforward bends upwards before it saturates. A symmetric tanh did
+  not fit, and with separate limits the fitted largest pull-down ran to
+  5.5 mA, an extrapolation of a sweep that ended at 0.25 V. Fix: fb is swept
+  from 0.2 to 1.0 V, the largest currents are taken as measured, and only the
+  gain and the bend are fitted, within 0.25 V of balance.
+
+Model optimistic by 14 to 24 mV (attempt 3)
+  The model dipped less than the transistors at every corner (20.3, 14.1 and
+  24.3 mV at tt, ss_cold and ff_hot). About 6 mV of it is the drawn core: the
+  regulator over the schematic core dips 157.1 mV at tt against 163.3 mV over
+  the extracted one. The wiring of the core roughly doubles the
+  feedforward's lag (9.9 ns against 5.1 ns at tt), while the gate has less
+  capacitance to ground on the extracted core (2.13 pF against 2.41 pF at
+  tt). Fix: a block run of the extracted core with the loop open
+  (``benches/model/core.sp``: vout and fb from sources, the gate and V1 held
+  through their flat names) gives the lags and the node loads. Cf and Cm are
+  still read on the amplifier schematic. The errors are now 13.1, 8.9 and
+  14.5 mV, still optimistic. On ff_hot the gate's load to ground computes
+  below zero and is clamped, and the amplifier's strengths follow the pass
+  current with no lag, where the sense devices take about 10 ns. Both are
+  left for a later pass.

@@ -118,7 +118,7 @@ def pass_device(folder, vdd):
     cgd = float(np.interp(middle, at, [np.mean(row["cgd"]) for row in table]))
     cdd = float(np.interp(middle, at, [np.mean(row["cdd"]) for row in table]))
     params.update(cgs=cgg - max(cgd, 0.0), cgd=max(cgd, 0.0), cdb=max(cdd - max(cgd, 0.0), 0.0))
-    return params, rms, leakage
+    return params, rms, leakage, middle
 
 
 def gate_for(params, current, vsd):
@@ -134,10 +134,11 @@ def saturation_current(params, vsg):
     return params["kp"] * fit.overdrive(vsg, params["vtp"], params["vsub"]) ** params["beta"]
 
 
-def amplifier(folder, vdd, vdd_lo, device):
+def amplifier(folder, vdd, vdd_lo, device, middle):
     gates = [vdd - gate_for(device, current, vdd - VOUT) for current in LEVELS]
+    points = list(zip(LEVEL_NAMES, gates)) + [("vg_mid", vdd - middle)]
     (folder / "patro_points.spice").write_text(
-        ".param " + " ".join(f"{name}={value:.4f}" for name, value in zip(LEVEL_NAMES, gates)) + "\n")
+        ".param " + " ".join(f"{name}={value:.4f}" for name, value in points) + "\n")
     run_deck(folder, "ea.sp", ["ea.dat"])
     columns = ("time", "v(en)", "v(en_hv)", "v(fb)", "v(vg)", "voff", "v(vcm)", "v(rdy)", "ramp", "vr",
                "ivg", "iv1", "iea", "ibias", "icm", "ifb")
@@ -184,22 +185,16 @@ def amplifier(folder, vdd, vdd_lo, device):
     pull = pull - float(pull[np.argmax(vsg)])
     params["ikick"], params["vkick"], params["wkick"] = fit.fit_kick(vsg, pull)
 
-    # node capacitances from the 20 ns ramps
+    # Cf and Cm from the vcm ramp. They stay on the schematic, so that the model
+    # follows a change of either; the core run gives the other node capacitances.
     ramp = 20e-9
     params["cf"] = fit.ramp_capacitance(t, -data["ivg"], 124e-6, ramp, 0.1)
     params["cm"] = fit.ramp_capacitance(t, data["iv1"], 124e-6, ramp, 0.1)
-    v1_total = fit.ramp_capacitance(t, -data["iv1"], 125e-6, ramp, 0.05)
-    gate_total = fit.ramp_capacitance(t, data["ivg"], 126e-6, ramp, -0.05)
-    input_total = fit.ramp_capacitance(t, data["ifb"], 127e-6, ramp, 0.05)
-    params["c1"] = max(v1_total - params["cm"], 0.0)
-    params["cvg"] = max(gate_total - params["cf"], 0.0)
     for name in ("cf", "cm"):
         if not params[name] > 0:
             raise MeasureError(f"{name} from its ramp is {params[name]:.3g} F")
 
-    # lags of stage 1 and the feedforward after the small fb step at 1 mA, and vr after the gate ramp
-    params["tau_1"] = fit.step_lag(t, -data["iv1"], 119e-6, 100e-9)
-    params["tau_ff"] = fit.step_lag(t, data["ivg"], 119e-6, 100e-9)
+    # vr after the gate ramp
     ramp_window = window(125.9e-6, 126.49e-6)
     params["k_vr"], params["tau_vr"] = fit.fit_coupling(t[ramp_window], data["v(vg)"][ramp_window],
                                                         data["vr"][ramp_window])
@@ -225,7 +220,27 @@ def amplifier(folder, vdd, vdd_lo, device):
     params["iq_bias"] = measure.window_mean(t, data["ibias"], 50e-6, 52e-6)
     powerdown = measure.window_mean(t, data["ibias"], 1e-6, 2e-6) + measure.window_mean(t, data["iea"], 1e-6, 2e-6)
     params["gdis"] = measure.window_mean(t, data["icm"], 1e-6, 2e-6) / VOUT
-    return params, input_total, powerdown, rows
+    return params, powerdown, rows
+
+
+def core(folder, device):
+    """Lags and node capacitances of the extracted core, where the wiring loads the inner nodes.
+
+    Cf and Cm stay from the amplifier's schematic. The gate's and V1's capacitances
+    to ground come from the core less their shares to vout, so neither holds Cf or Cm.
+    """
+    run_deck(folder, "core.sp", ["core.dat"])
+    data = measure.read_wrdata(folder / "core.dat", ("time", "ivg", "iv1", "ifb", "v(rdy)"))
+    t = data["time"]
+    if not measure.window_mean(t, data["v(rdy)"], 4e-6, 5e-6) > 1.0:
+        raise MeasureError("the core's bias is not ready before its ramps")
+    held = fit.held_capacitances(t, data["ivg"], data["iv1"], data["ifb"], (5e-6, 6e-6, 7e-6, 8e-6), 20e-9)
+    return {
+        "cvg": max(held["gate_total"] - held["gate_vout"] - device["cgs"], 0.0),
+        "c1": held["v1_total"] - held["v1_vout"],
+        "tau_ff": fit.step_lag(t, data["ivg"], 9e-6, 100e-9),
+        "tau_1": fit.step_lag(t, data["iv1"], 9e-6, 100e-9),
+    }, held["fb"]
 
 
 def comparator(folder, vdd_lo):
@@ -264,8 +279,9 @@ def main():
 
     # block runs and fits
     begin = time.time()
-    device, pass_rms, leakage = pass_device(folder, vdd)
-    amp, input_ea, powerdown_ea, levels = amplifier(folder, vdd, vdd_lo, device)
+    device, pass_rms, leakage, middle = pass_device(folder, vdd)
+    amp, powerdown_ea, levels = amplifier(folder, vdd, vdd_lo, device, middle)
+    wired, input_core = core(folder, device)
     compare, powerdown_cmp = comparator(folder, vdd_lo)
     string, string_ground = divider(folder)
     log(f"block runs and fits: {time.time() - begin:.1f} s")
@@ -273,9 +289,10 @@ def main():
     params = {}
     params.update(device)
     params.update(amp)
+    params.update(wired)
     params.update(compare)
     params.update(string)
-    params["cin"] = input_ea + string_ground
+    params["cin"] = input_core + string_ground
     params["ioff"] = powerdown_ea + powerdown_cmp + leakage
     for key, value in params.items():
         if not math.isfinite(value):

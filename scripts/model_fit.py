@@ -192,6 +192,31 @@ def ramp_capacitance(t, current, ramp_start, ramp_time, step):
     return (during - before) * ramp_time / step
 
 
+def held_capacitances(t, gate_current, v1_current, fb_current, ramps, ramp_time):
+    """Node capacitances of the core with vg and V1 held, from its four 20 ns ramps.
+
+    ramps holds the start times of the vg ramp (-50 mV), the vout ramp (+0.1 V),
+    the V1 ramp (+50 mV) and the fb ramp (+50 mV). gate_current and v1_current
+    are the currents that the holding sources deliver into vg and V1, and
+    fb_current the current into fb. Returns the gate's total capacitance, its
+    share to vout, V1's total, V1's share to vout and the fb capacitance.
+    """
+    gate_ramp, vout_ramp, v1_ramp, fb_ramp = ramps
+    result = {
+        "gate_total": ramp_capacitance(t, gate_current, gate_ramp, ramp_time, -0.05),
+        "gate_vout": ramp_capacitance(t, -np.asarray(gate_current), vout_ramp, ramp_time, 0.1),
+        "v1_total": ramp_capacitance(t, v1_current, v1_ramp, ramp_time, 0.05),
+        "v1_vout": ramp_capacitance(t, -np.asarray(v1_current), vout_ramp, ramp_time, 0.1),
+        "fb": ramp_capacitance(t, fb_current, fb_ramp, ramp_time, 0.05),
+    }
+    for name, value in result.items():
+        if not value > 0:
+            raise MeasureError(f"core capacitance {name} from its ramp is {value:.3g} F")
+    if not (result["gate_total"] > result["gate_vout"] and result["v1_total"] > result["v1_vout"]):
+        raise MeasureError("a held node's capacitance to vout is above its total")
+    return result
+
+
 # Divider
 
 def divider_response(frequency, r_top, r_bottom, c_top, c_bottom):

@@ -117,6 +117,31 @@ def test_ramp_capacitance():
     assert fit.ramp_capacitance(t, current, 100e-9, 20e-9, 0.1) == pytest.approx(5.5e-12, rel=0.01)
 
 
+def held_core(gate_total=7.8e-12, gate_vout=5.7e-12, v1_total=6.6e-12, v1_vout=6.0e-12, fb=0.42e-12):
+    t = np.linspace(0, 9e-6, 90001)
+
+    def ramp(start, step):
+        return np.interp(t, [0, start, start + 20e-9, start + 0.5e-6, start + 0.52e-6, 9e-6], [0, 0, step, step, 0, 0])
+
+    vg, vout, v1, vfb = ramp(5e-6, -0.05), ramp(6e-6, 0.1), ramp(7e-6, 0.05), ramp(8e-6, 0.05)
+    gate = 0.1e-6 + gate_total * np.gradient(vg, t) - gate_vout * np.gradient(vout, t)
+    v1_current = -2e-6 + v1_total * np.gradient(v1, t) - v1_vout * np.gradient(vout, t)
+    return t, gate, v1_current, fb * np.gradient(vfb, t)
+
+
+def test_held_capacitances_are_recovered():
+    held = fit.held_capacitances(*held_core(), (5e-6, 6e-6, 7e-6, 8e-6), 20e-9)
+    expected = {"gate_total": 7.8e-12, "gate_vout": 5.7e-12, "v1_total": 6.6e-12, "v1_vout": 6.0e-12,
+                "fb": 0.42e-12}
+    for name, value in expected.items():
+        assert held[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_held_capacitances_refuse_a_share_above_the_total():
+    with pytest.raises(MeasureError, match="above its total"):
+        fit.held_capacitances(*held_core(gate_vout=8.5e-12), (5e-6, 6e-6, 7e-6, 8e-6), 20e-9)
+
+
 def test_step_lag_is_recovered():
     t = np.linspace(0, 200e-9, 4001)
     start = 50e-9

@@ -33,10 +33,12 @@ Voff mid 0 pwl(0 0 16u 0 17u -0.3 21u 0.3 22u 0 36u 0 37u -0.3 41u 0.3 42u 0
 + 56u 0 57u -0.3 61u 0.3 62u 0 76u 0 77u -0.3 81u 0.3 82u 0 96u 0 97u -0.3 101u 0.3 102u 0
 + 125u 0 125.02u 0.05 125.5u 0.05 125.52u 0)
 * After the levels: vg swept from near vin down at fb = vref. Then, with vg at vg_b, a
-* 50 mV fb step, and 20 ns ramps of vcm, V1, vg and fb in turn for the capacitances that
-* each node sees. Then fb at 0.55 V and a 2 ns step of vg from vg_b to vg_c: the gate
-* current follows within about 10 ns, so the model's strengths follow vg with no lag of
-* their own. The fit does not read this part. en falls at 128 us.
+* 50 mV fb step, and 20 ns ramps of vcm, V1, vg and fb in turn. The fit reads Cf and Cm
+* from the vcm ramp and the shift of vr from the vg ramp. The lags and the other node
+* capacitances come from the extracted core (core.sp), because its wiring slows the
+* feedforward to about twice the schematic's lag. Then fb at 0.55 V and a 2 ns step of vg
+* from vg_b to vg_c: the gate current follows within about 10 ns, so the model's strengths
+* follow vg with no lag of their own. The fit does not read this part. en falls at 128 us.
 Vcm vcm 0 pwl(0 1.2 124u 1.2 124.02u 1.3 124.5u 1.3 124.52u 1.2)
 
 .control

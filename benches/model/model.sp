@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vout ctl en pgood npatro#vg i(Vsup)
-tran 1n 9u
+tran 2n 9u
 let vg = v(npatro#vg)
 let iload = 1m*v(ctl)
 let iin = -i(Vsup)

@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save vout ctl x1.xcore.vg i(vsup)
-tran 1n 9u
+tran 2n 9u
 let vg = v(x1.xcore.vg)
 let iload = 1m*v(ctl)
 let iin = -i(vsup)
