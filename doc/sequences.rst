@@ -111,8 +111,120 @@ records under ``build/sequences/C/``.
 Results
 -------
 
-The model has not been handed over yet, so this section holds no figures.
-Once ``model/patro.va`` and the model bench are in the project, ``make
-sequences`` writes the tables for this section to
-``build/sequences/table.rst``, with the command and commit of the run, and the
-plot to ``build/sequences/sequences.png`` for ``doc/plots/sequences.png``.
+The tables below are ``build/sequences/table.rst`` of one ``make sequences``
+run (``scripts/sequences.py table``), copied in unchanged apart from these
+two paragraphs.
+
+The worst step of the train is a full-range step from 0.16 to 9.9 mA. The
+model dips 245 to 305 mV there (ff_hot worst) and rises 201 to 220 mV after
+the step from 10 to 0.14 mA, far more than the 144 to 171 mV it dips in the
+1 to 10 mA step of the loadstep row. On that step the model dips 9 to 15 mV
+less than the extracted core, so the transistors will dip at least as much.
+The specification's load-step rows hold only the 1 to 10 mA step, so a lane
+that steps from near zero load to 10 mA must allow about 0.3 V of dip. The
+on-phases of 1 us (4 us at 25%) are shorter than the wake-up of 1.27 to
+1.48 us and do not settle.
+
+Model runs at commit ace8f42, from model/patro.va with the parameters that the model bench fitted at each corner. Every figure below comes from the model, not from the transistors.
+
+tt (3 V, 27 C, vdd_lo 1.2 V)
+------------------------------------------------------------
+
+Command: ``scripts/sequences.py run --model model/patro.va --params build/sequences/fit_tt/spec/model/tt/model_params.json --corner tt --out build/sequences/tt -j 2``
+
+Train of 1000 load steps (seed 7321):
+
+=====================  ========  ====  ================  ==========
+Figure                 Value     Step  Load              Edge
+=====================  ========  ====  ================  ==========
+Worst dip              265.0 mV  610   0.163 to 9.91 mA  6252.66 us
+Worst rise             202.7 mV  359   9.99 to 0.135 mA  3738.74 us
+Average input current  2.263 mA        load 2.147 mA     10.28 ms
+=====================  ========  ====  ================  ==========
+
+Enable sequences:
+
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========
+Period (us)  Duty (%)  Load (mA)  Cycles  Wake-up (us)  Not settled  Rise (mV)  Dip (mV)  Input (mA)  pgood rose
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========
+4            25        1          50      1.271         50 of 51     0.0        0.0       0.234       1 of 1
+4            50        1          50      1.271         0 of 51      0.0        0.0       0.510       51 of 51
+4            90        1          50      1.271         0 of 51      0.0        0.0       0.949       51 of 51
+4            50        10         50      1.049         0 of 51      0.0        0.0       4.142       51 of 51
+20           25        1          30      1.271         0 of 31      0.0        none      0.266       31 of 31
+20           50        1          30      1.271         0 of 31      0.0        none      0.538       31 of 31
+20           90        1          30      1.271         0 of 31      0.0        none      0.974       31 of 31
+20           50        10         30      1.049         0 of 31      0.0        none      4.942       31 of 31
+200          25        1          20      1.271         0 of 21      0.0        none      0.272       21 of 21
+200          50        1          20      1.271         0 of 21      0.0        none      0.544       21 of 21
+200          90        1          20      1.271         0 of 21      0.0        none      0.980       21 of 21
+200          50        10         20      1.049         0 of 21      0.0        none      5.122       21 of 21
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========
+
+ss_cold (2.7 V, -40 C, vdd_lo 1.08 V)
+------------------------------------------------------------
+
+Command: ``scripts/sequences.py run --model model/patro.va --params build/sequences/fit_ss_cold/spec/model/ss_cold/model_params.json --corner ss_cold --out build/sequences/ss_cold -j 2``
+
+Train of 1000 load steps (seed 7321):
+
+=====================  ========  ====  ================  ==========
+Figure                 Value     Step  Load              Edge
+=====================  ========  ====  ================  ==========
+Worst dip              244.6 mV  610   0.163 to 9.91 mA  6252.66 us
+Worst rise             200.9 mV  359   9.99 to 0.135 mA  3738.74 us
+Average input current  2.243 mA        load 2.147 mA     10.28 ms
+=====================  ========  ====  ================  ==========
+
+Enable sequences:
+
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========
+Period (us)  Duty (%)  Load (mA)  Cycles  Wake-up (us)  Not settled  Rise (mV)  Dip (mV)  Input (mA)  pgood rose
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========
+4            25        1          50      1.477         50 of 51     0.0        0.0       0.211       1 of 1
+4            50        1          50      1.477         0 of 51      0.0        0.0       0.492       51 of 51
+4            90        1          50      1.477         0 of 51      0.0        0.0       0.925       51 of 51
+4            50        10         50      1.376         0 of 51      0.0        0.0       3.990       51 of 51
+20           25        1          30      1.477         0 of 31      0.0        0.0       0.260       31 of 31
+20           50        1          30      1.477         0 of 31      0.0        0.0       0.528       31 of 31
+20           90        1          30      1.477         0 of 31      0.0        0.0       0.958       31 of 31
+20           50        10         30      1.376         0 of 31      0.0        none      4.894       31 of 31
+200          25        1          20      1.477         0 of 21      0.0        none      0.268       21 of 21
+200          50        1          20      1.477         0 of 21      0.0        none      0.536       21 of 21
+200          90        1          20      1.477         0 of 21      0.0        none      0.966       21 of 21
+200          50        10         20      1.376         0 of 21      0.0        none      5.097       21 of 21
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========
+
+ff_hot (3.3 V, 105 C, vdd_lo 1.32 V)
+------------------------------------------------------------
+
+Command: ``scripts/sequences.py run --model model/patro.va --params build/sequences/fit_ff_hot/spec/model/ff_hot/model_params.json --corner ff_hot --out build/sequences/ff_hot -j 2``
+
+Train of 1000 load steps (seed 7321):
+
+=====================  ========  ====  ================  ==========
+Figure                 Value     Step  Load              Edge
+=====================  ========  ====  ================  ==========
+Worst dip              305.4 mV  610   0.163 to 9.91 mA  6252.66 us
+Worst rise             220.1 mV  359   9.99 to 0.135 mA  3738.74 us
+Average input current  2.292 mA        load 2.147 mA     10.28 ms
+=====================  ========  ====  ================  ==========
+
+Enable sequences:
+
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========
+Period (us)  Duty (%)  Load (mA)  Cycles  Wake-up (us)  Not settled  Rise (mV)  Dip (mV)  Input (mA)  pgood rose
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========
+4            25        1          50      1.304         50 of 51     0.0        0.0       0.230       1 of 1
+4            50        1          50      1.304         0 of 51      0.0        0.0       0.511       51 of 51
+4            90        1          50      1.304         0 of 51      0.0        0.0       0.956       51 of 51
+4            50        10         50      0.930         0 of 51      0.0        0.0       4.110       51 of 51
+20           25        1          30      1.304         0 of 31      0.0        0.0       0.269       31 of 31
+20           50        1          30      1.304         0 of 31      0.0        0.0       0.546       31 of 31
+20           90        1          30      1.304         0 of 31      0.0        0.0       0.990       31 of 31
+20           50        10         30      0.930         0 of 31      0.0        0.0       4.964       31 of 31
+200          25        1          20      1.304         0 of 21      0.0        none      0.277       21 of 21
+200          50        1          20      1.304         0 of 21      0.0        none      0.554       21 of 21
+200          90        1          20      1.304         0 of 21      0.0        none      0.997       21 of 21
+200          50        10         20      0.930         0 of 21      0.0        none      5.156       21 of 21
+===========  ========  =========  ======  ============  ===========  =========  ========  ==========  ==========

@@ -314,24 +314,31 @@ def main():
     model_data, model = load_step(folder, "model.dat")
     _, transistor = load_step(folder, "regulator.dat")
 
-    # the model's own figures: wake-up and quiescent current at 1 mA before the step
+    # the model's own figures: wake-up and quiescent current at 1 mA before the step. A model
+    # that still swings before the step (a Cf far too small, say) has no wake-up time, but
+    # its step is still compared, so the agreement row fails rather than the run.
     t = model_data["time"]
     before = t < 3.9e-6
-    wake = measure.wake_up(t[before], model_data["vout"][before], model_data["v(en)"][before])
+    swing = float(np.ptp(model_data["vout"][(t > 3.5e-6) & before]))
+    settled = swing < 0.02 * VOUT
     iq = measure.window_mean(t, model_data["iin"] - model_data["iload"], 3.5e-6, 3.9e-6)
-
-    print("\n".join(measure.figure_lines([
+    figures = [
         ("undershoot_err_mv", abs(model.undershoot_mv - transistor.undershoot_mv)),
         ("overshoot_err_mv", abs(model.overshoot_mv - transistor.overshoot_mv)),
         ("transistor_undershoot_mv", transistor.undershoot_mv),
         ("model_undershoot_mv", model.undershoot_mv),
         ("transistor_overshoot_mv", transistor.overshoot_mv),
         ("model_overshoot_mv", model.overshoot_mv),
-        ("model_wake_us", wake.wake_us),
-        ("model_vout_v", wake.vout_v),
-        ("model_iq_1ma_ua", iq * 1e6),
-        ("pass_fit_rms_pct", pass_rms * 100),
-    ])))
+        ("model_swing_before_step_mv", swing * 1e3),
+        ("model_settled", 1 if settled else 0),
+    ]
+    if settled:
+        wake = measure.wake_up(t[before], model_data["vout"][before], model_data["v(en)"][before])
+        figures += [("model_wake_us", wake.wake_us), ("model_vout_v", wake.vout_v)]
+    else:
+        log(f"the model still swings by {swing * 1e3:.1f} mV before the step, so it has no wake-up time")
+    figures += [("model_iq_1ma_ua", iq * 1e6), ("pass_fit_rms_pct", pass_rms * 100)]
+    print("\n".join(measure.figure_lines(figures)))
 
 
 if __name__ == "__main__":
