@@ -10,10 +10,13 @@ so the pass gate is driven hard in both directions. Every device is sg13_hv.
 
 The whole regulator is in transistors. Its core (bias, error amplifier and
 pass device) is drawn in Magic, passes the kit's DRC and an LVS match, and its
-extracted netlist runs in every bench of the regulator. Every binding row
-that judges the transistors is met at the three sign-off corners. There is no
-Verilog-A model yet, so the model's agreement row is still open, together
-with a few project rows (listed below and in `signoff/pending`).
+extracted netlist runs in every bench of the regulator. Every row of the
+specification's locked table is met at the three sign-off corners, including
+the agreement of the continuous-time Verilog-A model with the transistors.
+The release is not cut, because rows of the project's own are still open:
+gmf/gm1 of the error amplifier, and the load-step dip and the rdy time at ss,
+2.7 V and 105 C (see "State of the release" below and `signoff/pending`).
+The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -136,6 +139,56 @@ run. Two cases miss there and stay open: the load-step dip at ss and 105 C
 (`make wake-mismatch`, extracted core) every wake-up is met, the slowest at
 1.82 us.
 
+## Model
+
+`model/patro.va` (module `patro_model`, with the regulator's ports) is a
+continuous-time Verilog-A model, compiled with OpenVAF by `make model`. The
+enable goes through a tanh threshold and first-order lags for the level
+shifter and the bias, which sets rdy. Stage 1 drives V1 and Cm with gm1 and
+its largest currents following the pass current, as the tail does. The
+class-AB stage is a smooth pull-down and pull-up on the gate (the replica
+feedforward and the second stage) with Cf. The pass device is a smooth power
+law with channel-length modulation and its capacitances, and the divider,
+the soft-start ramp, the start-up kick and the power-good comparator (a state
+with tanh feedback between its rising and falling thresholds) complete it.
+There are no events: every switch is a tanh and every delay a `ddt` state.
+
+The `model` bench of `signoff/patro.toml` (`scripts/model_bench.py`) runs at
+each corner. It simulates the blocks in `benches/model/`: the pass device
+(current over vsg and vsd, capacitances), the amplifier with its bias (gm1,
+gmf and the second stage at five loads, their largest pull-down and pull-up
+currents, Cm and Cf, the enable timing and the supply currents), the
+divider, the comparator's thresholds, and the extracted core with its loop
+open, which gives the lags and node loads that the wiring adds. It fits the
+67 parameters with scipy (`scripts/model_fit.py`), compiles the model, and
+runs the model and the regulator over the extracted core through the same 1
+to 10 mA step and back. No parameter is taken from the regulator's step.
+
+| Corner | Extracted core, dip | Model, dip | Difference (limit 25 mV) |
+| --- | --- | --- | --- |
+| tt | 163.1 mV | 150.0 mV | 13.1 mV |
+| ss_cold | 152.4 mV | 143.6 mV | 8.9 mV |
+| ff_hot | 185.2 mV | 170.7 mV | 14.5 mV |
+
+The model is optimistic by 9 to 15 mV at every corner. The design notes say
+what it still leaves out. The planted fault `tests/faults/ea_cf_tenth.patch`
+draws Cf in the amplifier's schematic at a tenth of its area. The model reads
+Cf from that schematic, rings at 1 mA on tt and ff_hot, and misses the row at
+every corner (83.7, 34.1 and 773.8 mV at tt, ss_cold and ff_hot), while the
+drawn core keeps its Cf.
+
+`make sequences` (outside CI, about 8 minutes on 2 cores) fits the model at
+each corner and runs it through a seeded train of 1,000 load steps between
+0.1 and 10 mA and through twelve enable sequences of the lane (periods of 4,
+20 and 200 us, 25 to 90% on, 1 and 10 mA). `doc/sequences.rst` holds the
+results. The worst step of the train is a full-range step from 0.16 to
+9.9 mA, which dips 245 to 305 mV in the model (ff_hot worst), far more than
+the 1 to 10 mA step that the specification holds. Every on-phase of 2 us or
+more wakes in 0.93 to 1.48 us, and pgood rises in each one that settles
+200 ns or more before en falls. On-phases of 1 us are too short to settle.
+
+![Load train and enable sequence on the model](doc/plots/sequences.png)
+
 ## Layout
 
 The core is one cell, `patro_core`, drawn by `layout/patro_core.tcl`, which
@@ -174,8 +227,8 @@ rings out of the script, shows LU.b caught.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice, xschem, Magic, Netgen and KLayout (for sign-off's LVS and
-DRC), GNU make, Python 3 with pip, and the IHP SG13G2 kit under `$PDK_ROOT`
-(default `/opt/pdk`). The layout plot uses the klayout Python module of
+DRC), GNU make, Python 3 with pip, and OpenVAF, and the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`). The layout plot uses the klayout Python module of
 `$PYTHON_EXE`. Python packages are listed in
 `requirements.txt`.
 
@@ -206,6 +259,12 @@ number of cores. `make sequences` fits the Verilog-A model at each corner and
 runs it through a train of 1,000 load steps and duty-cycled enable sequences
 of the lane, which are too long for the transistors (`doc/sequences.rst`).
 
+`make datasheet RUN=build/signoff/patro RUN_NAME="..." RUN_COMMIT=...`
+writes `doc/datasheet.rst` and its plots from the folder of a sign-off run
+(`scripts/datasheet.py`). The datasheet takes every figure from that run's
+`spec/table.md` and `spec/values.csv`, and the source of each (extracted core,
+schematic or model) from the cells that each bench simulated.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -213,12 +272,13 @@ of the lane, which are too long for the transistors (`doc/sequences.rst`).
 | `xschem/` | Leaf cells. patro_bias, patro_ea, patro_pass and patro_pgood are drawn schematics; the divider's 80-unit string is regular, so `patro_fbdiv.py` types out `patro_fbdiv.sch` and `.sym` (generated, edit the script) |
 | `spice/` | Hand-written levels above the leaf cells: `patro_core.spice`, `patro.spice` |
 | `layout/` | `patro_core.tcl`, the Magic script that draws the core (pass device, bias and amplifier parts, the channel between them, the ports) |
-| `benches/` | ngspice decks, one per bench of the sign-off configuration |
-| `scripts/` | Measurements that the benches' post steps run, and plots |
+| `model/` | `patro.va`, the Verilog-A model of the regulator |
+| `benches/` | ngspice decks, one per bench of the sign-off configuration; `model/` holds the model bench's block runs |
+| `scripts/` | Measurements that the benches' post steps run, the model bench and its fit, the sequence runs, the datasheet generator, and plots |
 | `signoff/` | Sign-off configurations (`patro.toml` for the regulator, `patro_core.toml` for the drawn core), the locked limits and the pending list |
 | `crossings/` | Configuration of the crossings run, outside CI |
 | `tests/` | pytest tests, their inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | Design review table, design notes, crossings results, model sequence runs, attempt records of open rows, plots |
+| `doc/` | Datasheet (generated), design review table, design notes, crossings results, model sequence runs, attempt records, plots |
 
 The leaf cells are netlisted into `build/xschem/`, and every run writes below
 `build/`.
