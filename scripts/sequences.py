@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 import sequence_measure as sequence
+from crossings_table import table as rst_table
 from patro_measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -407,17 +408,6 @@ def summary(results):
 
 def number(value, decimals):
     return "none" if value is None else f"{value:.{decimals}f}"
-
-
-def rst_table(columns, rows):
-    lines = [columns] + rows
-    widths = [max(len(line[k]) for line in lines) for k in range(len(columns))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def text(line):
-        return "  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-
-    return "\n".join([rule, text(columns), rule] + [text(line) for line in rows] + [rule])
 
 
 def read_results(folder):

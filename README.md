@@ -53,24 +53,26 @@ The divider and the comparator stay schematics.
 
 ## Results
 
-From the clean-clone CI run of commit 6b07185 (`.ci/run` with an empty HOME,
-1388 s on 8 cores, exit 0, last lines `SIGNOFF OPEN patro` and `SIGNOFF PASS
-patro_core`). The worst value over the corners tt, ss_cold and ff_hot is
-given. The regulator's benches ran the extracted core (Magic, capacitance
-only) with the divider and comparator as schematics; the bias, pgood and gmf
-benches ran the leaf schematics. Sign-off's table for a configuration of kind
-models says "met on the schematic" for every row, so the Source column below
-says what each bench actually simulated.
+From the sign-off release run of commit 0cea21f (`signoff run
+signoff/patro.toml --release` on 8 cores, 18.4 minutes; its verdict is below
+under "State of the release"). The worst value over the corners tt, ss_cold
+and ff_hot is given. The regulator's benches ran the extracted core (Magic,
+capacitance only) with the divider and comparator as schematics; the bias,
+pgood and gmf benches ran the leaf schematics, and the model bench compares
+the model with the extracted core. Sign-off's table for a configuration of
+kind models says "met on the schematic" for every row, so the Source column
+below says what each bench actually simulated. `doc/datasheet.rst` gives
+every row with its minimum, typical and maximum.
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | Settled output after wake-up, 1 mA | 1.164 to 1.236 V | 1.2026 V | ff_hot | extracted core | met |
 | Wake-up, enable to 2% of final, 1 mA | 2 us or less | 1.25 us | ss_cold | extracted core | met |
 | Wake-up overshoot | 5% or less | 0.15% | ff_hot | extracted core | met |
-| Load step 1 to 10 mA and back, largest dip after either edge | 200 mV or less | 185.5 mV | ff_hot | extracted core | met |
-| Load step 1 to 10 mA and back, largest rise after either edge | 200 mV or less | 114.6 mV | ff_hot | extracted core | met |
+| Load step 1 to 10 mA and back, largest dip after either edge | 200 mV or less | 185.3 mV | ff_hot | extracted core | met |
+| Load step 1 to 10 mA and back, largest rise after either edge | 200 mV or less | 114.5 mV | ff_hot | extracted core | met |
 | Phase margin at 0.1 and 10 mA | 45 deg or more | 69.4 deg | ff_hot, 10 mA | extracted core | met |
-| Phase margin at 0.1 and 10 mA, core configuration | 45 deg or more | 54.3 deg | ff_hot, 10 mA | extracted core | met |
+| Phase margin at 0.1 and 10 mA, core configuration | 45 deg or more | 69.4 deg | ff_hot, 10 mA | extracted core | met |
 | Bias start-up from a zero state | 1 us or less | 0.53 us | ss_cold | extracted core | met |
 | Output accuracy over 0.1 to 10 mA, mean plus 3 sigma of 30 samples | 1.236 V or less | 1.2216 V | tt, 105 C, 3.3 V | extracted core | met |
 | Output accuracy over 0.1 to 10 mA, mean minus 3 sigma of 30 samples | 1.164 V or more | 1.1962 V | tt, -40 C, 2.7 V | extracted core | met |
@@ -79,11 +81,12 @@ says what each bench actually simulated.
 | Power-down input current | 5 uA or less | 0.25 uA | ff_hot | extracted core | met |
 | Power-good rising threshold | 92 to 94% | 93.12% | ff_hot | schematic | met |
 | Power-good hysteresis | 1.5 to 2.5% | 2.17% | ss_cold | schematic | met |
-| Model against transistors, undershoot | 25 mV or less | no model yet | | | open |
+| Model against transistors, load-step dip | 25 mV or less | 14.5 mV | ff_hot | model against extracted core | met |
 | Core area (bounding box) | reported | 58,161 um2 | | layout | |
 
-The core configuration (`signoff/patro_core.toml`) also passes the kit's DRC
-with zero errors and the LVS match, and its planted fault is caught.
+The phase margin of the core configuration (`signoff/patro_core.toml`)
+comes from its release run at the same commit, which also passes the kit's
+DRC with zero errors and the LVS match, and catches its planted fault.
 
 Rows of the project's own, same run:
 
@@ -92,17 +95,17 @@ Rows of the project's own, same run:
 | Phase margin at 0.1, 0.3, 1, 3 and 10 mA | 45 deg or more | 50.4 deg | ff_hot, 3 mA | extracted core | met |
 | Light-load ringing, 0.1 to 0.2 mA | 0.3 or less | 0.294 | ff_hot | extracted core | met |
 | Wake-up at ss, 2.7 V, 105 C | 2 us or less | 1.64 us | | extracted core | met |
-| Load-step dip at ss, 2.7 V, 105 C | 200 mV or less | 210.1 mV | | extracted core | open |
+| Load-step dip at ss, 2.7 V, 105 C | 200 mV or less | 209.9 mV | | extracted core | open |
 | Wake-up after 0.2, 1, 5 and 20 us off | 2 us or less | 1.36 us | ss_cold, 0.2 us off | extracted core | met |
 | Overshoot after 0.2, 1, 5 and 20 us off | 5% or less | 0.003% | ff_hot | extracted core | met |
 | Loop-open sweep, one operating point | 1 mV or less | 0.000012 mV | tt | extracted core | met |
 | Power-good rising threshold, 30 samples, 3 sigma | 92 to 94% | 92.76 to 93.45% | tt | schematic | met |
 | Power-good hysteresis, 30 samples, 3 sigma | 1.5 to 2.5% | 2.10 to 2.22% | tt | schematic | met |
-| en to rdy, ss at 2.7 V and 105 C | 300 ns or less | 310 ns | | schematic | open |
+| en to rdy, ss at 2.7 V and 105 C | 300 ns or less | 310.3 ns | | schematic | open |
 | gmf/gm1 at 0.1, 1 and 10 mA | 0.7 to 1.4 | 1.47 to 1.95 on ff_hot; no value on tt and ss_cold | ff_hot, 10 mA | schematic | open |
 
 The stretch rows are printed and gate nothing: the gate slew ratio is met
-(1.47 at worst, limit 1.5) and the 120 mV undershoot is missed (185.5 mV).
+(1.48 at worst, limit 1.5) and the 120 mV undershoot is missed (185.3 mV).
 The other project rows (pgood during the vin ramp and without vin, output in
 power-down, the level shifter at both supply ends, the bias block alone) are
 all met. `build/signoff/patro/spec/table.md` of a run has every figure.
@@ -125,19 +128,44 @@ and 2.7 and 3.3 V on the typical process.
 
 ![Load step at tt](doc/plots/loadstep.png)
 
-Both plots are drawn by `scripts/plot_main.py` from the tt runs of the CI
-sign-off named above (extracted core). `make sim` draws the same plots into
+Both plots are drawn by `scripts/plot_main.py` from the tt runs of the
+release run named above (extracted core). `make sim` draws the same plots into
 `build/plots/` from its own runs.
 
 The crossings of the specification's ranges that CI does not run (ss at
 105 C, ff at -40 C, ff at 2.7 V, ss at 3.3 V, passives against devices) were
-run on the extracted core with `make crossings` at the circuit of the CI run
-above, and are recorded in `doc/crossings.rst` with the earlier schematic
+run on the extracted core with `make crossings` at commit 6b07185, whose
+circuit is the one signed off here, and are recorded in `doc/crossings.rst` with the earlier schematic
 run. Two cases miss there and stay open: the load-step dip at ss and 105 C
 (210.1 mV at 2.7 V, 205.5 mV at 3.3 V) and rdy at ss, 2.7 V and 105 C (310 ns,
 321 ns with bcs passives, against 300 ns). With 30 mismatch samples on ss_cold
 (`make wake-mismatch`, extracted core) every wake-up is met, the slowest at
 1.82 us.
+
+## State of the release
+
+`signoff run signoff/patro.toml --release` at commit 0cea21f ends in
+`SIGNOFF FAIL patro (not signed off)`. The lock check passes, and so do the
+faults: each of the three planted faults (inputs of the amplifier swapped in
+the layout, the divider's cut switch on sel, Cf at a tenth in the amplifier's
+schematic) makes its row fail. The spec check fails with 34 of 38 items
+passed. The four items that fail are rows of the project's own, and each
+stands in `signoff/pending`:
+
+| Row | Figure | Limit |
+| --- | --- | --- |
+| Load-step dip at ss, 2.7 V, 105 C | 209.9 mV | 200 mV or less |
+| en to rdy at ss, 2.7 V, 105 C | 310.3 ns | 300 ns or less |
+| gmf/gm1, smallest | no value on tt and ss_cold (operating point) | 0.7 or more |
+| gmf/gm1, largest | 1.95 on ff_hot, no value on tt and ss_cold | 1.4 or less |
+
+In a plain `signoff run`, as CI runs it, the same failures are all on the
+pending list, so the verdict is `SIGNOFF OPEN patro` and CI passes. With
+`--release` an open item fails, so no release is cut until these rows are met.
+The gmf rows have three recorded attempts (`doc/attempts/gmf_ratio-1` to
+`-3`), but they cannot stand as out of reach while their bench gives no value
+at two corners. `signoff run signoff/patro_core.toml --release` at the same
+commit ends in `SIGNOFF PASS patro_core`.
 
 ## Model
 
@@ -163,6 +191,7 @@ open, which gives the lags and node loads that the wiring adds. It fits the
 67 parameters with scipy (`scripts/model_fit.py`), compiles the model, and
 runs the model and the regulator over the extracted core through the same 1
 to 10 mA step and back. No parameter is taken from the regulator's step.
+The figures below are from the release run named above.
 
 | Corner | Extracted core, dip | Model, dip | Difference (limit 25 mV) |
 | --- | --- | --- | --- |
@@ -174,14 +203,15 @@ The model is optimistic by 9 to 15 mV at every corner. The design notes say
 what it still leaves out. The planted fault `tests/faults/ea_cf_tenth.patch`
 draws Cf in the amplifier's schematic at a tenth of its area. The model reads
 Cf from that schematic, rings at 1 mA on tt and ff_hot, and misses the row at
-every corner (83.7, 34.1 and 773.8 mV at tt, ss_cold and ff_hot), while the
-drawn core keeps its Cf.
+every corner in the release run's fault check (83.7, 34.1 and 773.8 mV at
+tt, ss_cold and ff_hot), while the drawn core keeps its Cf.
 
 `make sequences` (outside CI, about 8 minutes on 2 cores) fits the model at
 each corner and runs it through a seeded train of 1,000 load steps between
 0.1 and 10 mA and through twelve enable sequences of the lane (periods of 4,
 20 and 200 us, 25 to 90% on, 1 and 10 mA). `doc/sequences.rst` holds the
-results. The worst step of the train is a full-range step from 0.16 to
+results of its run at commit ace8f42, whose model and fit are the ones
+signed off here. The worst step of the train is a full-range step from 0.16 to
 9.9 mA, which dips 245 to 305 mV in the model (ff_hot worst), far more than
 the 1 to 10 mA step that the specification holds. Every on-phase of 2 us or
 more wakes in 0.93 to 1.48 us, and pgood rises in each one that settles
