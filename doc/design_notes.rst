@@ -590,3 +590,14 @@ Model optimistic by 14 to 24 mV (attempt 3)
   below zero and is clamped, and the amplifier's strengths follow the pass
   current with no lag, where the sense devices take about 10 ns. Both are
   left for a later pass.
+
+Model bench stopping under the Cf fault
+  With Cf drawn at a tenth in the amplifier's schematic, the model rings at
+  1 mA on tt and ff_hot, and the bench stopped because the model's wake-up
+  could not be timed. Sign-off counts a stopped run as an error, not as the
+  row failing, so the fault was not caught at those corners. Fix: the bench
+  prints ``model_settled`` and the model's swing before the step, times the
+  wake-up only for a settled model, and still compares the step. In the
+  release run of commit 0cea21f the row then fails at every corner under
+  the fault (83.7, 34.1 and 773.8 mV).
+
