@@ -553,6 +553,13 @@ and is compared with the regulator over the extracted core in the same
 1 to 10 mA step. Figures are from ``signoff sim signoff/patro.toml model``
 at the named corner.
 
+The transistor load step was looked at twice to see what the model missed,
+and no parameter value came from it. Its vg, fb and vout were replayed into
+the amplifier's schematic to choose between the two ways of measuring the
+lags below, and its inner waveforms (vg, fb, V1, n1, vr, pu, the tail) were
+set beside the model's in the second pass, together with model-only runs
+that moved one parameter at a time.
+
 Pass-device law off by 3% at 1 to 3 mA
   A plain square law on a softplus overdrive missed the pass device's
   current by up to 3% between 1 and 3 mA, worth about 20 mV of dip. Fix: the
