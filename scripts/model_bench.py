@@ -4,7 +4,6 @@
 import json
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -36,10 +35,6 @@ INPUT_RANGE = 0.25
 LAWS = ("gm1", "i1dn", "i1up", "gmf", "ipd", "ipu", "xff", "gm5", "i5up", "i5dn", "iq")
 VOUT = 1.2
 
-LOG_ERRORS = re.compile(r"^\s*error|simulation\(s\) aborted|simulation interrupted|timestep too small",
-                        re.IGNORECASE | re.MULTILINE)
-
-
 def log(message):
     print(f"model_bench: {message}", file=sys.stderr)
 
@@ -68,22 +63,17 @@ def run_deck(folder, deck, outputs):
     shutil.copy(DECKS / deck, folder / deck)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    start = time.process_time()
     begin = time.time()
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / f"{Path(deck).stem}.log").write_text(text)
+    log_path = folder / f"{Path(deck).stem}.log"
+    log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode} on {deck}")
-    error = LOG_ERRORS.search(text)
-    if error:
-        line = text[error.start():].splitlines()[0].strip()
-        raise MeasureError(f"{deck}: ngspice reports '{line}'")
+    measure.check_log(log_path)
     for name in outputs:
         if not (folder / name).is_file():
             raise MeasureError(f"{deck} wrote no {name}")
     log(f"{deck}: {time.time() - begin:.1f} s")
-    return time.process_time() - start
 
 
 def spice_number(value):

@@ -63,6 +63,18 @@ def read_wrdata(path, names):
 
 # Signal helpers
 
+def check_log(path):
+    """Fail on an ngspice log that reports an error or an aborted or interrupted analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        lower = line.lower()
+        if (lower.lstrip().startswith("error") or "timestep too small" in lower or "aborted" in lower
+                or "simulation interrupted" in lower):
+            raise MeasureError(f"{path}, line {number}: {line.strip()}")
+
+
 def crossings(x, y, level, direction):
     """Interpolated x where y crosses level, rising (+1) or falling (-1)."""
     x = np.asarray(x, float)
@@ -171,6 +183,16 @@ class LoopMargins:
     gm_hz: float | None
 
 
+def loop_phase(loop):
+    """Unwrapped phase of T in degrees.
+
+    A negative-feedback loop starts near 0 deg. The start is taken in
+    [-270, 90) so that a polarity slip reads as -180 deg, never as +180.
+    """
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return phase + (phase[0] + 270) % 360 - 270 - phase[0]
+
+
 def loop_margins(frequency, real, imag):
     """Phase margin at every unity crossing of T, and the gain margin after the first."""
     frequency = np.asarray(frequency, float)
@@ -184,10 +206,7 @@ def loop_margins(frequency, real, imag):
     log_frequency = np.log10(frequency)
     gain_db = 20 * np.log10(magnitude)
 
-    # A negative-feedback loop starts near 0 deg. The start is taken in
-    # [-270, 90) so that a polarity slip reads as -180 deg, never as +180.
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    phase += (phase[0] + 270) % 360 - 270 - phase[0]
+    phase = loop_phase(loop)
 
     # Splines in log frequency place a crossing far closer than straight lines
     # between samples do. A resonance with a Q near 10 still needs about 50

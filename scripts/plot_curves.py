@@ -21,23 +21,13 @@ import run_source
 LOADS_MA = (0.1, 0.3, 1, 3, 10)
 
 
-def title(folder):
-    return f"{run_source.folder_label(folder)}, {run_source.corner(folder)}"
-
-
-def loop_phase(real, imag):
-    """Unwrapped phase in degrees, started in [-270, 90) as the loopgain post does."""
-    phase = np.degrees(np.unwrap(np.angle(real + 1j * imag)))
-    return phase + (phase[0] + 270) % 360 - 270 - phase[0]
-
-
 def loopgain(bench, corner, out):
     runs = []
     for load in LOADS_MA:
         folder = bench / f"{corner}_iload_{load / 1e3:g}"
         data = measure.read_wrdata(folder / "loopgain.dat", ("frequency", "tr", "ti"))
         runs.append((load, folder, data))
-    titles = {title(folder) for _, folder, _ in runs}
+    titles = {run_source.title(folder) for _, folder, _ in runs}
     if len(titles) != 1:
         raise measure.MeasureError(f"loopgain runs at {corner} differ in source: {'; '.join(sorted(titles))}")
 
@@ -45,7 +35,7 @@ def loopgain(bench, corner, out):
     for load, _, data in runs:
         magnitude = np.hypot(data["tr"], data["ti"])
         gain.semilogx(data["frequency"], 20 * np.log10(magnitude), label=f"{load:g} mA")
-        phase.semilogx(data["frequency"], loop_phase(data["tr"], data["ti"]))
+        phase.semilogx(data["frequency"], measure.loop_phase(data["tr"] + 1j * data["ti"]))
     gain.axhline(0, color="0.5", linewidth=0.8)
     phase.axhline(-180, color="0.5", linewidth=0.8)
     gain.set_ylabel("|T| (dB)")
@@ -67,7 +57,7 @@ def psrr(folder, out):
     axis.axvline(100e3, color="0.5", linewidth=0.8, linestyle="--")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("supply rejection (dB)")
-    axis.set_title(title(folder))
+    axis.set_title(run_source.title(folder))
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "psrr.png")
@@ -89,7 +79,7 @@ def pgood(folder, out):
     axis.set_xlabel("vout (% of 1.2 V)")
     axis.set_ylabel("pgood (V)")
     axis.set_xlim(88, 96)
-    axis.set_title(title(folder))
+    axis.set_title(run_source.title(folder))
     axis.legend(loc="center right")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -103,12 +93,9 @@ def main():
     corner = sys.argv[5] if len(sys.argv) == 6 else "tt"
     out = Path(sys.argv[4])
     out.mkdir(parents=True, exist_ok=True)
-    try:
-        loopgain(Path(sys.argv[1]), corner, out)
-        psrr(Path(sys.argv[2]), out)
-        pgood(Path(sys.argv[3]), out)
-    except run_source.SourceError as error:
-        raise measure.MeasureError(str(error)) from None
+    loopgain(Path(sys.argv[1]), corner, out)
+    psrr(Path(sys.argv[2]), out)
+    pgood(Path(sys.argv[3]), out)
     print(f"plots in {out}")
 
 

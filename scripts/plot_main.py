@@ -15,13 +15,6 @@ import patro_measure as measure
 import run_source
 
 
-def title(folder):
-    try:
-        return f"{run_source.folder_label(folder)}, {run_source.corner(folder)}"
-    except run_source.SourceError as error:
-        raise measure.MeasureError(str(error)) from None
-
-
 def wakeup(folder, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for name, label in (("wake_zero", "from 0 V"), ("wake_half", "from 0.6 V")):
@@ -30,7 +23,7 @@ def wakeup(folder, out):
     axis.axhspan(1.2 * 0.98, 1.2 * 1.02, color="0.9", label="2% of 1.2 V")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout (V)")
-    axis.set_title(title(folder))
+    axis.set_title(run_source.title(folder))
     axis.legend(loc="lower right")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -44,7 +37,7 @@ def loadstep(folder, out):
     time = data["time"] * 1e6
     top.plot(time, data["vout"])
     top.set_ylabel("vout (V)")
-    top.set_title(title(folder))
+    top.set_title(run_source.title(folder))
     top.grid(True, alpha=0.3)
     bottom.plot(time, data["iload"] * 1e3, color="C1")
     bottom.set_ylabel("load (mA)")

@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from patro_measure import MeasureError
+
 LEAVES = {"patro_bias", "patro_ea", "patro_pass", "patro_fbdiv", "patro_pgood"}
 CORE = "patro_core"
 CORE_WITH_SCHEMATICS = "extracted core, with divider and comparator schematics"
@@ -15,7 +17,7 @@ HEADER = re.compile(r"^\* (\w+)(?:, extracted by (\w+))?\s*$")
 SUBCKT = re.compile(r"^\.subckt\s+(\w+)", re.IGNORECASE)
 
 
-class SourceError(Exception):
+class SourceError(MeasureError):
     """A run folder whose source cannot be told from what it holds."""
 
 
@@ -87,3 +89,8 @@ def corner(folder, corners=("tt", "ss_cold", "ff_hot")):
         if name == candidate or name.startswith(candidate + "_"):
             return candidate
     raise SourceError(f"{folder}: folder name names no corner of {', '.join(corners)}")
+
+
+def title(folder):
+    """Plot title: where the run's figures come from, and its corner."""
+    return f"{folder_label(folder)}, {corner(folder)}"

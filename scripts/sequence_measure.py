@@ -104,17 +104,6 @@ def read_record(path, names, stop):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def check_log(path):
-    """Fail on an ngspice log that reports an error or an aborted analysis."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file not found")
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        lower = line.lower()
-        if lower.lstrip().startswith("error") or "timestep too small" in lower or "aborted" in lower:
-            raise MeasureError(f"{path}, line {number}: {line.strip()}")
-
-
 # Shared helpers
 
 def window_slice(t, start, stop):

@@ -7,7 +7,6 @@ import math
 import os
 import subprocess
 import sys
-import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -17,6 +16,7 @@ import numpy as np
 
 import sequence_measure as sequence
 from crossings_table import table as rst_table
+import patro_measure as measure
 from patro_measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,7 +48,6 @@ CLOAD = 200e-12
 # about two million rows.
 TRAIN_MAX_STEP = 5e-9
 SEQUENCE_MAX_STEP = 10e-9
-RUN_TIMEOUT = 3600
 
 
 class RunError(Exception):
@@ -250,16 +249,11 @@ def run_deck(folder, name):
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        timer = threading.Timer(RUN_TIMEOUT, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     if code != 0:
         raise RunError(f"ngspice exited with {code} on {folder / name}.sp, see {name}.log")
-    sequence.check_log(folder / f"{name}.log")
+    measure.check_log(folder / f"{name}.log")
     return usage.ru_utime + usage.ru_stime
 
 

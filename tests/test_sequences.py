@@ -287,18 +287,18 @@ def test_record_short_of_the_run_fails(tmp_path):
 
 
 def test_clean_log_passes():
-    sequence.check_log(CASES / "sequence_clean.log")
+    measure.check_log(CASES / "sequence_clean.log")
 
 
 @pytest.mark.parametrize("name, text", [("sequence_error.log", "Error"), ("sequence_timestep.log", "Timestep too small")])
 def test_failed_log_fails(name, text):
     with pytest.raises(MeasureError, match=text):
-        sequence.check_log(CASES / name)
+        measure.check_log(CASES / name)
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasureError, match="not found"):
-        sequence.check_log(tmp_path / "train.log")
+        measure.check_log(tmp_path / "train.log")
 
 
 # Parameter files
