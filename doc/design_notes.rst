@@ -608,3 +608,14 @@ Model bench stopping under the Cf fault
   release run of commit 0cea21f the row then fails at every corner under
   the fault (83.7, 34.1 and 773.8 mV).
 
+
+Sequence runs on the model
+  Three faults were met while the sequence runs were built on a stand-in
+  model (scratch, outside the project). Dips and rises are extremes of the
+  recorded samples, and with a 50 ns step they were off by up to 6 mV
+  against a 0.25 ns reference; 5 ns in the train and 10 ns in the enable
+  sequences keep them within 1 mV. At 5 ns the train's record has about two
+  million rows, too many for the line-by-line reader, so the sequences read
+  their records with numpy and the same checks. The dip of an on-phase taken
+  from the entry into the 2% band always read the band edge, so it is taken
+  after vout first reaches its final value.
