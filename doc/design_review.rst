@@ -257,3 +257,10 @@ D12 was found when the drawn core was first simulated.
        its diode and its bias are unchanged.
      - ``wakeup`` and ``cycle`` at every corner, row
        ``wakeup_time_ss_hot``
+   * - D13
+     - Wake-up at 0.1 mA, a much slower vin ramp, the full-range load step on
+       transistors and wake-up under ss_cold mismatch lie outside the runs
+       behind the documents' claims.
+     - minor
+     - Claims narrowed to their conditions.
+     - No bench; ``bias_mismatch_rdy`` pending

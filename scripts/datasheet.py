@@ -22,7 +22,7 @@ ROWS = {
     "main_typical": ("Output voltage after wake-up", "1 mA, tt only"),
     "main_corners": ("Output voltage after wake-up", "1 mA"),
     "wakeup_time": ("Wake-up time, en to within 2% of final", "1 mA, output from 0 V and from 0.6 V"),
-    "wakeup_overshoot": ("Wake-up overshoot", "1 mA, output from 0 V, from 0.6 V and during the vin ramp"),
+    "wakeup_overshoot": ("Wake-up overshoot", "1 mA, output from 0 V, from 0.6 V and during a 10 us vin ramp"),
     "loadstep_undershoot": ("Load-step undershoot", "1 to 10 mA and back, 100 ns edges"),
     "loadstep_overshoot": ("Load-step overshoot", "1 to 10 mA and back, 100 ns edges"),
     "loadstep_undershoot_stretch": ("Load-step undershoot, stretch goal", "1 to 10 mA and back, 100 ns edges"),
@@ -43,11 +43,12 @@ ROWS = {
     "light_load_ringing": ("Light-load ringing, second over first excursion", "0.1 to 0.2 mA step"),
     "phase_margin_over_load": ("Phase margin, smallest over every unity crossing", "0.1, 0.3, 1, 3 and 10 mA"),
     "wakeup_time_ss_hot": ("Wake-up time, en to within 2% of final", "1 mA, ss at 2.7 V and 105 C"),
-    "loadstep_undershoot_ss_hot": ("Load-step undershoot", "1 to 10 mA and back, ss at 2.7 V and 105 C"),
+    "loadstep_undershoot_ss_hot": ("Load-step undershoot", "1 to 10 mA and back, ss at 2.7 V and 105 C, "
+                                   "the specification's load-step row at that corner"),
     "cycle_wakeup_time": ("Wake-up time after an off time", "1 mA, 4 us on, then 0.2, 1, 5 and 20 us off"),
     "cycle_wakeup_overshoot": ("Wake-up overshoot after an off time", "1 mA, 4 us on, then 0.2, 1, 5 and 20 us off"),
     "loop_open_single_point": ("Loop-open sweep, up against down", "fb of vg at 10 mA"),
-    "pgood_low_during_ramp": ("Highest pgood during the vin ramp", "en high"),
+    "pgood_low_during_ramp": ("Highest pgood during the vin ramp", "en high, 1 us vin ramp"),
     "pgood_low_without_vin": ("Highest pgood without vin", "vin at 0 V, vdd_lo and en present"),
     "pgood_rise_mismatch": ("Power-good rising threshold, share of 1.2 V", "tt, mean and 3 sigma of 30 samples"),
     "pgood_hysteresis_mismatch": ("Power-good hysteresis, share of 1.2 V", "tt, mean and 3 sigma of 30 samples"),
@@ -74,8 +75,8 @@ INTRO = """\
 PATRO is an output-capacitorless low-dropout regulator for IHP SG13G2. It
 makes a 1.2 V rail at 0.1 to 10 mA from a 2.7 to 3.3 V input, with 200 pF on
 the rail, for a duty-cycled clock-and-data-recovery lane, and its main figure
-is the wake-up from power-down in 2 us or less. The error amplifier is a
-class-AB Miller amplifier. A PMOS input pair feeds current-replicating
+is the wake-up from power-down in 2 us or less at 1 mA. The error amplifier is
+a class-AB Miller amplifier. A PMOS input pair feeds current-replicating
 branches at 1/5 scale into adaptive loads, and a push-pull second stage drives
 the pass gate hard in both directions. Every device is sg13_hv. The core
 (bias, error amplifier and pass device, cell ``patro_core``) is drawn in
@@ -523,10 +524,16 @@ def write(rows, config, pending, run, curve_runs, commit, plots):
     out += characteristics(locked, corners, config, pending_keys)
     out += [
         "",
+        "The wake-up rows are run at 1 mA. At 0.1 mA the output stalls a few percent low",
+        "before it settles, so the wake-up to within 2% misses 2 us at tt and ss_cold. With",
+        "en high through a vin ramp much slower than the row's 10 us, the output overshoots",
+        "by more than 5% while vin is still below the input range, with pgood high.",
+        "",
         "Further characteristics",
         "-----------------------",
         "",
-        "These rows are the project's own, from the design review and the block benches.",
+        "These rows are added to the configuration by the project, from the design review,",
+        "the block benches and the crossings of the specification's ranges.",
         "Stretch rows are printed and gate nothing.",
         "",
     ]
@@ -558,8 +565,10 @@ def write(rows, config, pending, run, curve_runs, commit, plots):
         "Load steps other than 1 to 10 mA and back are held by no row on the transistors. In the",
         "seeded train of 1,000 steps on the model (``make sequences`` at commit ace8f42, see",
         "Load trains and enable sequences, section Results), the largest dip follows a step from",
-        "0.16 to 9.9 mA and is 245 to 305 mV over the corners, and the model dips 9 to 15 mV",
-        "less than the extracted core in the 1 to 10 mA step.",
+        "0.16 to 9.9 mA and is 245 to 305 mV over the corners. The model is compared with the",
+        "transistors only on the 1 to 10 mA step, where it dips 9 to 15 mV less than the",
+        "extracted core. On the full-range step the extracted core dips further than the model,",
+        "by more than on the 1 to 10 mA step, so the model's figure is a lower bound.",
         "",
         "The drawn core's own configuration (``signoff/patro_core.toml``, with DRC, LVS and",
         "the core's phase margin) is a separate sign-off run and is not read here.",

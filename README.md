@@ -3,20 +3,24 @@
 PATRO is an output-capacitorless low-dropout regulator for IHP SG13G2. It makes
 a 1.2 V rail at 0.1 to 10 mA from a 2.7 to 3.3 V input for a duty-cycled
 clock-and-data-recovery lane, with 200 pF on the rail, and wakes from
-power-down in 2 us or less. Its error amplifier is a class-AB Miller amplifier:
-a PMOS input pair, current-replicating branches at 1/5 scale into adaptive
-loads held at the edge of triode and saturation, and a push-pull second stage,
-so the pass gate is driven hard in both directions. Every device is sg13_hv.
+power-down in 2 us or less at 1 mA. Its error amplifier is a class-AB Miller
+amplifier: a PMOS input pair, current-replicating branches at 1/5 scale into
+adaptive loads held at the edge of triode and saturation, and a push-pull
+second stage, so the pass gate is driven hard in both directions. Every
+device is sg13_hv.
 
 The whole regulator is in transistors. Its core (bias, error amplifier and
 pass device) is drawn in Magic, passes the kit's DRC and an LVS match, and its
 extracted netlist runs in every bench of the regulator. Every row of the
 specification's locked table is met at the three sign-off corners, including
 the agreement of the continuous-time Verilog-A model with the transistors.
-The release is not cut, because rows of the project's own are still open:
-gmf/gm1 of the error amplifier, and the load-step dip and the rdy time at ss,
-2.7 V and 105 C (see "State of the release" below and `signoff/pending`).
-The datasheet is `doc/datasheet.rst`.
+The release is not cut. The specification's load-step row holds at every
+corner of its ranges, and at ss and 105 C the dip misses it at both input
+ends. The condition of the specification's technique, gmf = gm1, is not yet
+shown by the gmf bench. A start-up that sticks under mismatch
+(`bias_mismatch_rdy`) is open, and en to rdy at ss, 2.7 V and 105 C misses
+the project's own budget of 300 ns (see "State of the release" below and
+`signoff/pending`). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -88,7 +92,7 @@ The phase margin of the core configuration (`signoff/patro_core.toml`)
 comes from its release run at the same commit, which also passes the kit's
 DRC with zero errors and the LVS match, and catches its planted fault.
 
-Rows of the project's own, same run:
+Rows that the project adds to the configuration, same run:
 
 | Row | Limit | Worst | Where | Source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -138,9 +142,12 @@ run on the extracted core with `make crossings` at commit 6b07185, whose
 circuit is the one signed off here, and are recorded in `doc/crossings.rst` with the earlier schematic
 run. Two cases miss there and stay open: the load-step dip at ss and 105 C
 (210.1 mV at 2.7 V, 205.5 mV at 3.3 V) and rdy at ss, 2.7 V and 105 C (310 ns,
-321 ns with bcs passives, against 300 ns). With 30 mismatch samples on ss_cold
-(`make wake-mismatch`, extracted core) every wake-up is met, the slowest at
-1.82 us.
+321 ns with bcs passives, against 300 ns). In the 30 fixed-seed mismatch
+samples of the project's `make wake-mismatch` run on ss_cold (extracted core,
+circuit of commit 6b07185) every wake-up is met, the slowest at 1.82 us. That
+holds for those 30 samples only. At ss_cold under mismatch, wake-ups longer
+than 2 us occur, and so do dies that never leave start-up (pending
+`bias_mismatch_rdy`). The tail of the distribution is not traced.
 
 ## State of the release
 
@@ -149,8 +156,11 @@ run. Two cases miss there and stay open: the load-step dip at ss and 105 C
 faults: each of the three planted faults (inputs of the amplifier swapped in
 the layout, the divider's cut switch on sel, Cf at a tenth in the amplifier's
 schematic) makes its row fail. The spec check fails with 34 of 38 items
-passed. The four items that fail are rows of the project's own, and each
-stands in `signoff/pending`:
+passed. The four items that fail are rows that the project adds to the
+configuration, and each stands in `signoff/pending`. The load-step dip at ss,
+2.7 V and 105 C is the specification's load-step row at a corner inside its
+ranges, and the gmf rows hold the condition of the specification's technique.
+The rdy budget of 300 ns is the project's own.
 
 | Row | Figure | Limit |
 | --- | --- | --- |
@@ -199,10 +209,11 @@ The figures below are from the release run named above.
 | ss_cold | 152.4 mV | 143.6 mV | 8.9 mV |
 | ff_hot | 185.2 mV | 170.7 mV | 14.5 mV |
 
-The model is optimistic by 9 to 15 mV at every corner. The design notes say
-what it still leaves out. The planted fault `tests/faults/ea_cf_tenth.patch`
-draws Cf in the amplifier's schematic at a tenth of its area. The model reads
-Cf from that schematic, rings at 1 mA on tt and ff_hot, and misses the row at
+The model is compared with the transistors only on this step, where it is
+optimistic by 9 to 15 mV at every corner. The design notes say what it still
+leaves out. The planted fault `tests/faults/ea_cf_tenth.patch` draws Cf in
+the amplifier's schematic at a tenth of its area. The model reads Cf from
+that schematic, rings at 1 mA on tt and ff_hot, and misses the row at
 every corner in the release run's fault check (83.7, 34.1 and 773.8 mV at
 tt, ss_cold and ff_hot), while the drawn core keeps its Cf.
 
@@ -213,9 +224,11 @@ each corner and runs it through a seeded train of 1,000 load steps between
 results of its run at commit ace8f42, whose model and fit are the ones
 signed off here. The worst step of the train is a full-range step from 0.16 to
 9.9 mA, which dips 245 to 305 mV in the model (ff_hot worst), far more than
-the 1 to 10 mA step that the specification holds. Every on-phase of 2 us or
-more wakes in 0.93 to 1.48 us, and pgood rises in each one that settles
-200 ns or more before en falls. On-phases of 1 us are too short to settle.
+the 1 to 10 mA step that the specification holds. On the full-range step the
+extracted core dips further than the model, by more than the model's error on
+the 1 to 10 mA step, so the model's figure is a lower bound. Every on-phase of
+2 us or more wakes in 0.93 to 1.48 us, and pgood rises in each one that
+settles 200 ns or more before en falls. On-phases of 1 us are too short to settle.
 
 ![Load train and enable sequence on the model](doc/plots/sequences.png)
 
