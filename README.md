@@ -270,22 +270,23 @@ rings out of the script, shows LU.b caught.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice, xschem, Magic, Netgen and KLayout (for sign-off's LVS and
-DRC), GNU make, Python 3 with pip, and OpenVAF, and the IHP SG13G2 kit under
-`$PDK_ROOT` (default `/opt/pdk`). The layout plot uses the klayout Python module of
-`$PYTHON_EXE`. Python packages are listed in
-`requirements.txt`.
+DRC), GNU make, Python 3 with its venv module, and OpenVAF, and the IHP
+SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The layout plot uses the
+klayout Python module of `$PYTHON_EXE`. The Python packages in
+`requirements.txt` go into a virtual environment in `.venv/`, because a
+distribution's own Python refuses a system-wide `pip install`.
 
 Run the main job (wake-up and load step at tt, figures printed, plots in
 `build/plots/`):
 
-    python3 -m pip install -r requirements.txt && make sim
+    python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt && make sim
 
 `make sim` runs both benches and writes the plots even when a row is missed,
 and only then returns a missed row or a failed run in its exit status.
 
 Run the tests and the whole sign-off (what CI runs):
 
-    python3 -m pip install -r requirements.txt && make check
+    python3 -m venv .venv && . .venv/bin/activate && pip install -r requirements.txt && make check
 
 `make check` builds the leaf-cell netlists with xschem, the core's schematic
 and its layout with Magic, checks that the committed divider schematic is what
