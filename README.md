@@ -160,7 +160,6 @@ passed. The four items that fail are rows that the project adds to the
 configuration, and each stands in `signoff/pending`. The load-step dip at ss,
 2.7 V and 105 C is the specification's load-step row at a corner inside its
 ranges, and the gmf rows hold the condition of the specification's technique.
-The rdy budget of 300 ns is the project's own.
 
 | Row | Figure | Limit |
 | --- | --- | --- |
